@@ -1,0 +1,50 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+
+CELLS := la_stage_in la_stage_nic la_nic la_outbuf la_offset la_bias
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists benches clean
+
+all: netlists benches
+
+benches: $(BUILD)/benches/prbs7.spice
+
+$(BUILD)/benches/prbs7.spice: nicla/prbs.py
+	@mkdir -p $(@D)
+	python3 -m nicla.prbs $@
+
+netlists: $(NETLISTS)
+
+# xschem writes a top-level schematic without its subcircuit parameters, so
+# each leaf is netlisted through a one-instance wrapper and its .subckt cut out.
+# xschem exits non-zero after a good netlist, so the cut itself is checked.
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(BUILD)/xschem/wrap $(HOME)/.xschem
+	printf 'v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {%s.sym} 0 0 0 0 {name=x1}\n' $* > $(BUILD)/xschem/wrap/$*.sch
+	-xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o $(BUILD)/xschem/wrap $(BUILD)/xschem/wrap/$*.sch > $(BUILD)/xschem/wrap/$*.log 2>&1
+	awk '/^\.subckt $* /,/^\.ends/' $(BUILD)/xschem/wrap/$*.spice > $@.tmp
+	grep -q '^\.ends' $@.tmp || { echo "no netlist for $*"; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+clean:
+	rm -rf $(BUILD)
+
+# sequencer: SystemVerilog to kit cells, then to the cells' transistors
+SEQ_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: seq
+all: seq
+seq: $(BUILD)/seq/la_seq.spice
+
+$(BUILD)/seq/la_seq.json: rtl/la_seq.sv flow/la_seq.ys
+	@mkdir -p $(BUILD)/seq
+	ln -sf $(SEQ_LIBERTY) $(BUILD)/seq/
+	yosys -q -l $(BUILD)/seq/la_seq.log -s flow/la_seq.ys
+
+$(BUILD)/seq/la_seq.spice: $(BUILD)/seq/la_seq.json flow/spice_netlist.py
+	python3 flow/spice_netlist.py $< $@

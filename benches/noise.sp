@@ -1,0 +1,26 @@
+noise: input-referred noise of nic_la, 1 MHz to 2 GHz, TIA resistors noiseless
+.include $ROOT/spice/la_chain.spice
+.include $ROOT/spice/nic_la.spice
+.include $ROOT/benches/tia_model.spice
+
+vdd vdd 0 {vdd}
+vcm cm 0 {vdd-0.4}
+vdata data 0 dc 0 ac 1
+xtia inp inn data 0 cm tia_model noisy=0
+ven en 0 {vdd}
+vclk clk 0 0
+xdut vdd 0 inp inn outp outn en clk ready nic_la
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.control
+set num_threads=1
+echo "circuit: schematic"
+echo "estimate: .noise at the operating point; ngspice devices are silent in transient"
+noise v(outp,outn) vdata dec 20 1e6 2e9
+setplot noise2
+let in_uv = inoise_total * 1e6
+let out_uv = onoise_total * 1e6
+print in_uv out_uv
+.endc
+.end

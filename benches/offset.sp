@@ -1,0 +1,29 @@
+offset: residual input offset of nic_la with the offset loop closed
+.include $ROOT/spice/la_chain.spice
+.include $ROOT/spice/nic_la.spice
+.include $ROOT/benches/tia_model.spice
+
+vdd vdd 0 {vdd}
+vcm cm 0 {vdd-0.4}
+vdata data 0 dc 0 ac 1
+xtia inp inn data 0 cm tia_model
+ven en 0 {vdd}
+vclk clk 0 0
+xdut vdd 0 inp inn outp outn en clk ready nic_la
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.control
+set num_threads=1
+echo "circuit: schematic"
+op
+let out_mv = (v(outp) - v(outn)) * 1e3
+let out4_mv = (v(xdut.out4p) - v(xdut.out4n)) * 1e3
+print out_mv out4_mv
+set dc_mv = "$&out_mv"
+ac lin 1 100e6 100e6
+let gain_lin = mag(v(outp) - v(outn))
+let residual_mv = abs($dc_mv) / gain_lin[0]
+print gain_lin residual_mv
+.endc
+.end

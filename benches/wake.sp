@@ -1,0 +1,46 @@
+wake: nic_la wake-up with 5 mV input offset, enable step and supply ramp
+.include $ROOT/spice/la_chain.spice
+.include $ROOT/spice/nic_la.spice
+.include $ROOT/benches/tia_model.spice
+
+* enable step at 50 ns, supply steady
+vdd vdd 0 {vdd}
+vcm cm 0 {vdd-0.4}
+voffset data 0 5m
+xtia inp inn data 0 cm tia_model
+ven ens 0 pwl(0 0 50n 0 50.5n {vdd})
+ren ens en 50
+vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+rclk clks clk 50
+xdut vdd 0 inp inn outp outn en clk ready nic_la
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+* supply ramp from 50 ns over 1 us with enable tied high; the TIA common mode,
+* enable and clock follow the ramping supply as they would on the chip
+vramp vdd2 0 pwl(0 0 50n 0 1.05u {vdd})
+bcm cm2 0 v = max(v(vdd2) - 0.4, 0)
+xtia2 inp2 inn2 data 0 cm2 tia_model
+ren2 vdd2 en2 50
+bclk2 clks2 0 v = v(clks) * v(vdd2) / {vdd}
+rclk2 clks2 clk2 50
+xdut2 vdd2 0 inp2 inn2 outp2 outn2 en2 clk2 ready2 nic_la
+cloadp2 outp2 0 50f
+cloadn2 outn2 0 50f
+
+.control
+set num_threads=1
+echo "circuit: schematic"
+save v(outp) v(outn) v(ready) v(xdut.bias_ok) v(outp2) v(outn2) v(ready2) v(xdut2.bias_ok)
+tran 1n 2.5u
+let dout_en = v(outp) - v(outn)
+let ready_en = v(ready)
+let ok_en = v(xdut.bias_ok)
+let dout_ramp = v(outp2) - v(outn2)
+let ready_ramp = v(ready2)
+let ok_ramp = v(xdut2.bias_ok)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat dout_en ready_en ok_en dout_ramp ready_ramp ok_ramp
+.endc
+.end

@@ -1,0 +1,78 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from nicla.settle import measure_wake, worst
+
+PERIOD = 20e-9
+
+
+def record(tau, bias_at, ready_at, initial=0.05, final=0.002, jump=0.0, end=3e-6, step=0.5e-9):
+    time = np.arange(0.0, end, step)
+    diff = np.where(time < bias_at, initial,
+                    final + (initial - final) * np.exp(-(time - bias_at) / tau))
+    diff = diff + np.where(time > ready_at, jump * np.exp(-(time - ready_at) / (8 * tau)), 0.0)
+    ready = np.where(time > ready_at, 1.8, 0.0)
+    bias_ok = np.where(time > bias_at, 1.8, 0.0)
+    return time, diff, ready, bias_ok
+
+
+def expected_settle(tau, bias_at, band=0.1):
+    # the mean over one period ending at t enters the band when the exponential
+    # averaged over that period does
+    times = np.arange(bias_at, bias_at + 40 * tau, 0.1e-9)
+    mean = tau * (np.exp(-(times - PERIOD - bias_at) / tau) - np.exp(-(times - bias_at) / tau)) / PERIOD
+    initial = tau * (1 - np.exp(-PERIOD / tau)) / PERIOD
+    return times[np.nonzero(mean <= band * initial)[0][0]]
+
+
+def test_settled_before_ready_reports_ready():
+    time, diff, ready, ok = record(16e-9, 300e-9, 720e-9)
+    result = measure_wake(time, diff, ready, ok, 50e-9, 0.9, PERIOD)
+    assert result.wake_s == pytest.approx(670e-9, abs=1e-9)
+    assert result.unsettled_at_ready == 0
+
+
+def test_slow_loop_reports_settling():
+    time, diff, ready, ok = record(200e-9, 300e-9, 720e-9)
+    result = measure_wake(time, diff, ready, ok, 50e-9, 0.9, PERIOD)
+    assert result.settled_s + 50e-9 == pytest.approx(expected_settle(200e-9, 300e-9), abs=3e-9)
+    assert result.wake_s == pytest.approx(result.settled_s)
+    assert result.unsettled_at_ready == 1
+
+
+def test_kick_at_release_is_unsettled():
+    time, diff, ready, ok = record(16e-9, 300e-9, 720e-9, jump=0.035)
+    result = measure_wake(time, diff, ready, ok, 50e-9, 0.9, PERIOD)
+    assert result.unsettled_at_ready == 1
+    assert result.wake_s > 720e-9 - 50e-9
+
+
+def test_worst_of_two_in_either_order():
+    fast = measure_wake(*record(16e-9, 300e-9, 720e-9), 50e-9, 0.9, PERIOD)
+    slow = measure_wake(*record(16e-9, 400e-9, 820e-9), 50e-9, 0.9, PERIOD)
+    assert worst([fast, slow]) is slow
+    assert worst([slow, fast]) is slow
+
+
+def test_ready_never_rising_fails():
+    time, diff, ready, ok = record(16e-9, 300e-9, 720e-9)
+    with pytest.raises(ValueError):
+        measure_wake(time, diff, np.zeros_like(time), ok, 50e-9, 0.9, PERIOD)
+
+
+def test_bias_never_ok_fails():
+    time, diff, ready, ok = record(16e-9, 300e-9, 720e-9)
+    with pytest.raises(ValueError):
+        measure_wake(time, diff, ready, np.zeros_like(time), 50e-9, 0.9, PERIOD)
+
+
+def test_record_cut_after_ready_fails():
+    time, diff, ready, ok = record(16e-9, 300e-9, 720e-9, end=750e-9)
+    with pytest.raises(ValueError):
+        measure_wake(time, diff, ready, ok, 50e-9, 0.9, PERIOD)

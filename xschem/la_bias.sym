@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -10 100 -10 {}
+L 4 -100 70 100 70 {}
+L 4 -100 -10 -100 70 {}
+L 4 100 -10 100 70 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=vdd dir=inout}
+L 4 -120 10 -100 10 {}
+T {vdd} -95 6 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=vss dir=inout}
+L 4 -120 30 -100 30 {}
+T {vss} -95 26 0 0 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=en dir=in}
+L 4 -120 50 -100 50 {}
+T {en} -95 46 0 0 0.2 0.2 {}
+B 5 117.5 7.5 122.5 12.5 {name=vbn dir=out}
+L 4 100 10 120 10 {}
+T {vbn} 95 6 0 1 0.2 0.2 {}
+B 5 117.5 27.5 122.5 32.5 {name=vbir dir=out}
+L 4 100 30 120 30 {}
+T {vbir} 95 26 0 1 0.2 0.2 {}
+B 5 117.5 47.5 122.5 52.5 {name=bias_ok dir=out}
+L 4 100 50 120 50 {}
+T {bias_ok} 95 46 0 1 0.2 0.2 {}
+T {@symname} -40 85 0 0 0.25 0.25 {}
+T {@name} -40 -30 0 0 0.2 0.2 {}

@@ -1,0 +1,129 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=senp}
+C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=senn}
+C {devices/opin.sym} -300 160 0 0 {name=p5 lab=lpp}
+C {devices/opin.sym} -300 200 0 0 {name=p6 lab=lpn}
+C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=gp}
+C {devices/ipin.sym} -300 280 0 0 {name=p8 lab=gn}
+C {devices/opin.sym} -300 320 0 0 {name=p9 lab=fbp}
+C {devices/opin.sym} -300 360 0 0 {name=p10 lab=fbn}
+C {devices/ipin.sym} -300 400 0 0 {name=p11 lab=vbn}
+C {devices/ipin.sym} -300 440 0 0 {name=p12 lab=fast}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=fastb}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {fast inverter} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MIN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=fastb}
+C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 520 0 0 0 {name=RAP W=0.35 L="'(167000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l9 sig_type=std_logic lab=senp}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l10 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=vss}
+T {kept in fast settle} 560 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 780 0 0 0 {name=RBP W=0.35 L="'(1830000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 -30 0 0 {name=l12 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 780 30 0 0 {name=l13 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=vss}
+T {normal mode corner} 820 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MWP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -30 0 0 {name=l15 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l16 sig_type=std_logic lab=fastb}
+C {devices/lab_pin.sym} 1060 30 0 0 {name=l17 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 1060 0 0 0 {name=l18 sig_type=std_logic lab=vdd}
+T {pfet passes at vdd - 0.5 V} 1080 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MCP W=80 L=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -30 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l20 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 1320 30 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 0 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {5 pF held in inversion} 1340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=RAN W=0.35 L="'(167000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l23 sig_type=std_logic lab=senn}
+C {devices/lab_pin.sym} 0 290 0 0 {name=l24 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l25 sig_type=std_logic lab=vss}
+T {kept in fast settle} 40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 260 0 0 {name=RBN W=0.35 L="'(1830000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 260 230 0 0 {name=l26 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 260 290 0 0 {name=l27 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 240 260 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {normal mode corner} 300 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=MWN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 230 0 0 {name=l29 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 500 260 0 0 {name=l30 sig_type=std_logic lab=fastb}
+C {devices/lab_pin.sym} 540 290 0 0 {name=l31 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 540 260 0 0 {name=l32 sig_type=std_logic lab=vdd}
+T {pfet passes at vdd - 0.5 V} 560 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=MCN W=80 L=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 230 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 260 0 0 {name=l34 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 800 290 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 260 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {5 pF held in inversion} 820 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 260 0 0 {name=RLP W=0.69 L="'(9000 - 345.8/(0.69 + 0.156))*0.69/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 230 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1040 290 0 0 {name=l38 sig_type=std_logic lab=lpp}
+C {devices/lab_pin.sym} 1020 260 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {0.38 V drop} 1080 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 260 0 0 {name=RLN W=0.69 L="'(9000 - 345.8/(0.69 + 0.156))*0.69/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 230 0 0 {name=l40 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1300 290 0 0 {name=l41 sig_type=std_logic lab=lpn}
+C {devices/lab_pin.sym} 1280 260 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {0.38 V drop} 1340 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MGP W=20 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 490 0 0 {name=l43 sig_type=std_logic lab=lpn}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l44 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l45 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 20 520 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {gain after filter} 40 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=MGN W=20 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 490 0 0 {name=l47 sig_type=std_logic lab=lpp}
+C {devices/lab_pin.sym} 240 520 0 0 {name=l48 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 280 550 0 0 {name=l49 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 280 520 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MGT W=4 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 490 0 0 {name=l51 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 500 520 0 0 {name=l52 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 540 550 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 520 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {tail 2 units} 560 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 520 0 0 {name=MFP W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 800 490 0 0 {name=l55 sig_type=std_logic lab=fbp}
+C {devices/lab_pin.sym} 760 520 0 0 {name=l56 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 800 550 0 0 {name=l57 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} 800 520 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {lvt for tail headroom} 820 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 520 0 0 {name=MFN W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 490 0 0 {name=l59 sig_type=std_logic lab=fbn}
+C {devices/lab_pin.sym} 1020 520 0 0 {name=l60 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1060 550 0 0 {name=l61 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} 1060 520 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=MFT W=6 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 490 0 0 {name=l63 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} 1280 520 0 0 {name=l64 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1320 550 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 520 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {tail 3 units} 1340 560 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 0 780 0 0 {name=C1 gnd=vss value=5f m=1}
+C {devices/lab_pin.sym} 0 770 0 0 {name=l67 sig_type=std_logic lab=fbp}
+T {route to input stage} 40 820 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 260 780 0 0 {name=C2 gnd=vss value=5f m=1}
+C {devices/lab_pin.sym} 260 770 0 0 {name=l68 sig_type=std_logic lab=fbn}
+T {route to input stage} 300 820 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 520 780 0 0 {name=C3 gnd=vss value=5f m=1}
+C {devices/lab_pin.sym} 520 770 0 0 {name=l69 sig_type=std_logic lab=senp}
+T {route from swing stage} 560 820 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 780 780 0 0 {name=C4 gnd=vss value=5f m=1}
+C {devices/lab_pin.sym} 780 770 0 0 {name=l70 sig_type=std_logic lab=senn}
+T {route from swing stage} 820 820 0 0 0.2 0.2 {}

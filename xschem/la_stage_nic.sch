@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=inn}
+C {devices/opin.sym} -300 160 0 0 {name=p5 lab=outp}
+C {devices/opin.sym} -300 200 0 0 {name=p6 lab=outn}
+C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=vtail}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=rw L="'(r1/k - 345.8/(rw + 0.156))*rw/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l8 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l9 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {load 333 ohm over k} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 0 0 0 {name=R2 W=rw L="'(r1/k - 345.8/(rw + 0.156))*rw/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 260 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 260 30 0 0 {name=l12 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 240 0 0 0 {name=l13 sig_type=std_logic lab=vss}
+T {load 333 ohm over k} 300 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M1 W="'28*k'" L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 -30 0 0 {name=l14 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 500 0 0 0 {name=l15 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 540 30 0 0 {name=l16 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 540 0 0 0 {name=l17 sig_type=std_logic lab=vss}
+T {pair scaled by k} 560 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M2 W="'28*k'" L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l18 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 760 0 0 0 {name=l19 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 800 30 0 0 {name=l20 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 800 0 0 0 {name=l21 sig_type=std_logic lab=vss}
+T {pair scaled by k} 820 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M3 W="'48*k'" L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 190 0 0 {name=l22 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -20 220 0 0 {name=l23 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 220 0 0 {name=l25 sig_type=std_logic lab=vss}
+T {tail 24 units by k} 40 260 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 260 220 0 0 {name=C1 gnd=vss value=3f m=1}
+C {devices/lab_pin.sym} 260 210 0 0 {name=l26 sig_type=std_logic lab=outp}
+C {devices/parax_cap.sym} 520 220 0 0 {name=C2 gnd=vss value=3f m=1}
+C {devices/lab_pin.sym} 520 210 0 0 {name=l27 sig_type=std_logic lab=outn}
