@@ -15,11 +15,16 @@ xdut vdd 0 inp inn outp outn en clk ready nic_la
 cloadp outp 0 50f
 cloadn outn 0 50f
 
+* step control: the charge of this capacitor limits the time step to about
+* 10 ps from the first bit on, so the wake-up before it runs with long steps
+vstep tick 0 sin(0 1 12.5g 1.1u)
+cstep tick 0 10f
+
 .control
 set num_threads=1
 echo "circuit: schematic"
 save v(outp) v(outn) v(ready)
-tran 10p 1.258u
+tran 10p 1.258u 0 1n
 let dout = v(outp) - v(outn)
 let ready = v(ready)
 set wr_singlescale

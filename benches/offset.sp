@@ -23,7 +23,7 @@ print out_mv out4_mv
 set dc_mv = "$&out_mv"
 ac lin 1 100e6 100e6
 let gain_lin = mag(v(outp) - v(outn))
-let residual_mv = abs($dc_mv) / gain_lin[0]
+let residual_mv = abs($dc_mv) / gain_lin
 print gain_lin residual_mv
 .endc
 .end

@@ -20,13 +20,14 @@ cloadn outn 0 50f
 .control
 set num_threads=1
 echo "circuit: schematic"
-save i(vdd) v(ready)
+save i(vdd) v(vdd) v(ready)
 tran 100p 4.3u
 let supply = -i(vdd)
-meas tran active_a avg supply from=1.1u to=1.25u
+let draw = v(vdd) * supply
+meas tran active_w avg draw from=1.1u to=1.25u
 meas tran down_a avg supply from=3.3u to=4.3u
 meas tran ready_high find v(ready) at=1.1u
-let active_mw = active_a * {vdd} * 1e3
+let active_mw = active_w * 1e3
 let down_ua = down_a * 1e6
 print active_mw down_ua ready_high
 .endc

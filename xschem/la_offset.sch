@@ -43,12 +43,10 @@ C {devices/lab_pin.sym} 1020 0 0 0 {name=l16 sig_type=std_logic lab=fastb}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l17 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l18 sig_type=std_logic lab=vdd}
 T {pfet passes at vdd - 0.5 V} 1080 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MCP W=80 L=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -30 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l20 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 1320 30 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1320 0 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {5 pF held in inversion} 1340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CF model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -30 0 0 {name=l19 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 1300 30 0 0 {name=l20 sig_type=std_logic lab=fn}
+T {2.6 pF across, no common-mode lag} 1340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=RAN W=0.35 L="'(167000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l23 sig_type=std_logic lab=senn}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l24 sig_type=std_logic lab=xn}
@@ -65,12 +63,6 @@ C {devices/lab_pin.sym} 500 260 0 0 {name=l30 sig_type=std_logic lab=fastb}
 C {devices/lab_pin.sym} 540 290 0 0 {name=l31 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 540 260 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {pfet passes at vdd - 0.5 V} 560 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=MCN W=80 L=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 230 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 760 260 0 0 {name=l34 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} 800 290 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 260 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {5 pF held in inversion} 820 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 260 0 0 {name=RLP W=0.69 L="'(9000 - 345.8/(0.69 + 0.156))*0.69/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 230 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1040 290 0 0 {name=l38 sig_type=std_logic lab=lpp}
