@@ -48,3 +48,16 @@ $(BUILD)/seq/la_seq.json: rtl/la_seq.sv flow/la_seq.ys
 
 $(BUILD)/seq/la_seq.spice: $(BUILD)/seq/la_seq.json flow/spice_netlist.py
 	python3 flow/spice_netlist.py $< $@
+
+.PHONY: deps signoff test
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+signoff: deps all
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: deps
+	python3 -m pytest -q tests

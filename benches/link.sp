@@ -4,31 +4,6 @@ link: nic_la with its sequencer, wake-up then 2.5 Gb/s PRBS7
 .include $ROOT/benches/tia_model.spice
 .include $ROOT/build/benches/prbs7.spice
 
-vdd vdd 0 {vdd}
-vcm cm 0 {vdd-0.4}
-xtia inp inn data 0 cm tia_model gain={vin}
-ven ens 0 pwl(0 0 50n 0 50.5n {vdd})
-ren ens en 50
-vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-rclk clks clk 50
-xdut vdd 0 inp inn outp outn en clk ready nic_la
-cloadp outp 0 50f
-cloadn outn 0 50f
-
-* step control: the charge of this capacitor limits the time step to about
-* 10 ps from the first bit on, so the wake-up before it runs with long steps
-vstep tick 0 sin(0 1 12.5g 1.1u)
-cstep tick 0 10f
-
-.control
-set num_threads=1
-echo "circuit: schematic"
-save v(outp) v(outn) v(ready)
-tran 10p 1.258u 0 1n
-let dout = v(outp) - v(outn)
-let ready = v(ready)
-set wr_singlescale
-set wr_vecnames
-wrdata link.dat dout ready
-.endc
+.param cm_shift=0
+.include $ROOT/benches/link_body.spice
 .end

@@ -51,7 +51,8 @@ let pm_normal_deg = 180 + phase_normal
 print loop_gain_normal ugf_normal_mhz pm_normal_deg
 
 * fast settle
-alter vfast dc=1.8
+let vsup = @vdd[dc]
+alter vfast dc = $&vsup
 ac dec 20 1 1e10
 let ratio = -(v(lpp)-v(lpn))/(v(gp)-v(gn))
 let ratio_db = db(ratio)

@@ -79,3 +79,22 @@ them.
        bench's CPU time is recorded.
      - The CI run's own time and the per-bench times in the README. The model
        bench is not built yet.
+
+
+Second review
+-------------
+
+=====  ===============================================================  ========  ==========================================================  ======================================================
+Case   Failing case                                                     Status    Fix or reason for none                                      Covered by
+=====  ===============================================================  ========  ==========================================================  ======================================================
+R2-1   Once the last stage limits, the filter sees offset only as       open      Needs a record much longer than the link bench.             Listed as offset_under_data until the model runs it.
+       shifted crossings, and the loop gain falls by about 20 times.
+R2-2   The wake row can pass when ready rises before the offset         handled   The wake bench also counts the cases unsettled at ready.   Project row wake_order.
+       settles.
+R2-3   NIC capacitors with their gate on the source node sit in         handled   Each capacitor has its gate on vdd and its source and       Project row nic_cap_bias (nic bench, gate bias over
+       depletion at ss_cold.                                                      drain on the NIC source node.                               threshold, at least 150 mV).
+R2-4   The NIC tails lower the swing stage's low output and take the    open      Not fixed yet (see the design notes).                       Project row headroom, 10.6 mV at tt against 50 mV.
+       buffer sink's headroom.
+R2-5   The input common-mode range, vdd - 0.5 V to vdd - 0.3 V, is      handled   The ac bench runs at both ends, and the link at vdd - 0.5   Project rows gain_cm, bandwidth_cm, function_cm.
+       never simulated.                                                           V at ss_cold.
+=====  ===============================================================  ========  ==========================================================  ======================================================
