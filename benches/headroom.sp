@@ -47,35 +47,9 @@ let m8 = (v(outn) - @m.xdut.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
 * feedback tail
 let m9 = (v(xdut.xoffset.fa) - @m.xdut.xoffset.xmft.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
 
-print m0 m1 m2 m3 m4 m5 m6 m7 m8 m9
-let margin_mv = m0
-if m1 < margin_mv
-  let margin_mv = m1
-end
-if m2 < margin_mv
-  let margin_mv = m2
-end
-if m3 < margin_mv
-  let margin_mv = m3
-end
-if m4 < margin_mv
-  let margin_mv = m4
-end
-if m5 < margin_mv
-  let margin_mv = m5
-end
-if m6 < margin_mv
-  let margin_mv = m6
-end
-if m7 < margin_mv
-  let margin_mv = m7
-end
-if m8 < margin_mv
-  let margin_mv = m8
-end
-if m9 < margin_mv
-  let margin_mv = m9
-end
+compose margins values m0 m1 m2 m3 m4 m5 m6 m7 m8 m9
+print margins
+let margin_mv = vecmin(margins)
 print margin_mv
 .endc
 .end

@@ -59,17 +59,10 @@ let cap1 = (v(vdd) - v(xchain.xn1.sp) - @m.xchain.xn1.xm5.msky130_fd_pr__nfet_01
 let cap2 = (v(vdd) - v(xchain.xn2.sp) - @m.xchain.xn2.xm5.msky130_fd_pr__nfet_01v8[vth]) * 1e3
 let cap3 = (v(vdd) - v(xchain.xn3.sp) - @m.xchain.xn3.xm5.msky130_fd_pr__nfet_01v8[vth]) * 1e3
 let cap4 = (v(vdd) - v(xchain.xn4.sp) - @m.xchain.xn4.xm5.msky130_fd_pr__nfet_01v8[vth]) * 1e3
-let cap_margin_mv = cap1
-if cap2 < cap_margin_mv
-  let cap_margin_mv = cap2
-end
-if cap3 < cap_margin_mv
-  let cap_margin_mv = cap3
-end
-if cap4 < cap_margin_mv
-  let cap_margin_mv = cap4
-end
-print cap1 cap2 cap3 cap4 cap_margin_mv
+compose caps values cap1 cap2 cap3 cap4
+let cap_margin_mv = vecmin(caps)
+print caps
+print cap_margin_mv
 setplot const
 let worst = 0
 let latched = 0
