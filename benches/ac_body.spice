@@ -7,8 +7,8 @@ xtia tiap tian data 0 cm tia_model
 vsensep tiap inp 0
 vsensen tian inn 0
 ven en 0 {vdd}
-vclk clk 0 0
-xdut vdd 0 inp inn outp outn en clk ready nic_la
+xdut vdd 0 inp inn outp outn en fast bias_ok la_core
+.include $ROOT/benches/woken.spice
 cloadp outp 0 50f
 cloadn outn 0 50f
 
@@ -16,7 +16,7 @@ cloadn outn 0 50f
 set num_threads=1
 echo "circuit: schematic"
 op
-print v(outp) v(outn) v(xdut.out4p) v(xdut.out4n) v(xdut.fast) v(ready)
+print v(outp) v(outn) v(xdut.out4p) v(xdut.out4n) v(fast) v(bias_ok)
 ac dec 100 10e6 50e9
 let gain = vdb(outp,outn)
 meas ac gain_db find gain at=100e6

@@ -8,8 +8,8 @@ vcm cm 0 {vdd - 0.5}
 vdata data 0 dc 0.3
 xtia inp inn data 0 cm tia_model
 ven en 0 {vdd}
-vclk clk 0 0
-xdut vdd 0 inp inn outp outn en clk ready nic_la
+xdut vdd 0 inp inn outp outn en fast bias_ok la_core
+.include $ROOT/benches/woken.spice
 cloadp outp 0 50f
 cloadn outn 0 50f
 

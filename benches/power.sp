@@ -21,7 +21,7 @@ cloadn outn 0 50f
 set num_threads=1
 echo "circuit: schematic"
 save i(vdd) v(vdd) v(ready)
-tran 100p 4.3u
+tran 1n 4.3u
 let supply = -i(vdd)
 let draw = v(vdd) * supply
 meas tran active_w avg draw from=1.1u to=1.25u

@@ -84,17 +84,37 @@ them.
 Second review
 -------------
 
-=====  ===============================================================  ========  ==========================================================  ======================================================
-Case   Failing case                                                     Status    Fix or reason for none                                      Covered by
-=====  ===============================================================  ========  ==========================================================  ======================================================
-R2-1   Once the last stage limits, the filter sees offset only as       open      Needs a record much longer than the link bench.             Listed as offset_under_data until the model runs it.
-       shifted crossings, and the loop gain falls by about 20 times.
-R2-2   The wake row can pass when ready rises before the offset         handled   The wake bench also counts the cases unsettled at ready.   Project row wake_order.
-       settles.
-R2-3   NIC capacitors with their gate on the source node sit in         handled   Each capacitor has its gate on vdd and its source and       Project row nic_cap_bias (nic bench, gate bias over
-       depletion at ss_cold.                                                      drain on the NIC source node.                               threshold, at least 150 mV).
-R2-4   The NIC tails lower the swing stage's low output and take the    open      Not fixed yet (see the design notes).                       Project row headroom, 10.6 mV at tt against 50 mV.
-       buffer sink's headroom.
-R2-5   The input common-mode range, vdd - 0.5 V to vdd - 0.3 V, is      handled   The ac bench runs at both ends, and the link at vdd - 0.5   Project rows gain_cm, bandwidth_cm, function_cm.
-       never simulated.                                                           V at ss_cold.
-=====  ===============================================================  ========  ==========================================================  ======================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix or reason for none
+     - Covered by
+   * - R2-1
+     - Once the last stage limits, the filter sees offset only as shifted crossings, and the loop gain falls by about 20 times.
+     - open
+     - Not fixed yet. No bench measures the loop under data.
+     - Listed as offset_under_data in the pending list.
+   * - R2-2
+     - The wake row can pass when ready rises before the offset settles.
+     - handled
+     - The wake bench also counts the cases unsettled at ready.
+     - Project row wake_order, 0 at every corner.
+   * - R2-3
+     - NIC capacitors with their gate on the source node sit in depletion at ss_cold.
+     - handled
+     - Each capacitor has its gate on vdd and its source and drain on the NIC source node.
+     - Project row nic_cap_bias (nic bench, gate bias over threshold, at least 150 mV).
+   * - R2-4
+     - The NIC tails lower the swing stage's low output and take the buffer sink's headroom.
+     - open
+     - Not fixed yet (see the design notes).
+     - Project row headroom, -129.2 mV at ss_hot against 50 mV, listed as pending.
+   * - R2-5
+     - The input common-mode range, vdd - 0.5 V to vdd - 0.3 V, is never simulated.
+     - handled
+     - The ac bench runs at both ends at every corner, and the link bench at vdd - 0.5 V at ss_cold.
+     - Project rows gain_cm, bandwidth_cm, function_cm.

@@ -11,28 +11,44 @@ en -> la_bias -> tails, bias_ok -> la_seq (clk) -> fast, ready
 
 ## Results
 
-Every figure below is from the schematic at tt (1.8 V, 27 C), each from `signoff sim signoff/nic_la.toml BENCH --corner tt` on the bench named. The other corners have not been run on this circuit yet, and nothing here is signed off.
+Every figure below comes from the schematic with estimated wire loads, from one `signoff run signoff/nic_la.toml` on 8 cores (the run behind this version, 11 minutes). No layout is drawn yet, so none of them is from an extracted netlist, and nothing here is signed off. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at ss and low at ff.
 
-| Row | Figure | Limit | Bench |
-|---|---|---|---|
-| gain | 39.3 dB | at least 28 dB | ac |
-| bandwidth | 2.07 GHz | at least 1.6 GHz | ac |
-| input capacitance | 46.5 fF a side | budget 50 fF | ac |
-| jitter_40, jitter_300 | 1.04 ps, 0.99 ps | at most 30 ps | link |
-| swing_40, swing_300 | 1218 mVppd, 1217 mVppd | at least 600 mVppd | link |
-| function_typical | 0 errors at 40 and 300 mVppd | 0 | link |
-| offset (20 samples at tt) | 0.27 mV | at most 1.5 mV | offset |
-| wake | 440 ns | at most 1000 ns | wake |
-| power_active | 15.9 mW | at most 50 mW | power |
-| power_down | 0.14 uA | at most 2 uA | power |
-| nic_loop_gain | 0.64 | below 1 | nic |
-| nic_latch | 0 | 0 | nic |
-| offset_loop_margin | 88.8 deg | at least 45 deg | loop |
-| bias_startup | 54 ns | at most 300 ns | startup |
-| noise_stretch | 252 uV | at most 200 uV (stretch) | noise |
-| headroom (project row) | 10.6 mV | at least 50 mV | headroom |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| gain | at least 28 dB | 39.0 | 38.0 | 39.1 | 39.6 | ac |
+| bandwidth | at least 1.6 GHz | 2.22 | 2.22 | 2.11 | 2.26 | ac |
+| bandwidth (stretch) | at least 2.2 GHz | 2.22 | 2.22 | 2.11, missed | 2.26 | ac |
+| jitter_40 | at most 30 ps | 1.04 | 0.96 | 1.06 | 1.23 | link |
+| jitter_300 | at most 30 ps | 0.99 | 0.83 | 0.92 | 1.02 | link |
+| swing_40 | at least 600 mVppd | 1218 | 1033 | 1059 | 1386 | link |
+| swing_300 | at least 600 mVppd | 1217 | 1034 | 1056 | 1385 | link |
+| function, function_typical | 0 errors | 0 | 0 | 0 | 0 | link |
+| offset, worst of 20 samples | at most 1.5 mV | | 0.34 | 0.27 | | offset |
+| wake | at most 1000 ns | 440 | 520 | 460 | 440 | wake |
+| power_active | at most 50 mW | 15.9 | | | | power |
+| power_down | at most 2 uA | 0.006 | | | | power |
+| nic_loop_gain | below 1 | 0.64 | 0.64 | 0.65 | 0.61 | nic |
+| nic_latch | 0 | 0 | 0 | 0 | 0 | nic |
+| offset_loop_margin | at least 45 deg | 88.8 | 89.4 | 88.5 | 88.8 | loop |
+| bias_startup | at most 300 ns | 54 | 132 | 80 | 104 | startup |
+| noise (stretch, .noise estimate) | at most 200 uV | 252, missed | 220, missed | 300, missed | 208, missed | noise |
 
-Rows not met or not built are listed in `signoff/pending`.
+The project's own rows are held at the same corners.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| wake_order (ready before the offset settles) | 0 | 0 | 0 | 0 | 0 | wake |
+| gain_cm, worse end of vdd - 0.5 to vdd - 0.3 V | at least 28 dB | 39.0 | 37.9 | 39.0 | 39.5 | ac_cm |
+| bandwidth_cm, worse end | at least 1.6 GHz | 2.22 | 2.22 | 2.11 | 2.25 | ac_cm |
+| function_cm, 40 mVppd at vdd - 0.5 V | 0 errors | | 0 | | | link_cm |
+| headroom | at least 50 mV | 10.6, missed | 35.2, missed | -129.2, missed | 206.8 | headroom |
+| nic_cap_bias | at least 150 mV | 437 | 271 | 530 | 272 | nic |
+
+The input capacitance that the ac bench prints is 45.4 to 46.5 fF a side against the 50 fF budget, and no corner shows gain peaking above the 100 MHz value. Rows not met or not built are listed in `signoff/pending`, which CI prints.
+
+The operating-point benches (ac, ac_cm, offset, noise, headroom) instantiate the analog core, `la_core`, with the sequencer's fast output held low by a kit tie cell, as the woken sequencer holds it. With a held clock the sequencer's registers would otherwise keep whichever state the solver finds, which was fast settle in most runs. The transient benches (link, link_cm, wake, power) run the whole macro with the sequencer's transistors.
+
+The longest benches in that run were link (about 5 minutes a run), link_cm and wake (about 4 minutes), with every core busy. The power bench took 6 minutes there and about 1 minute since its step limit was raised (see the design notes).
 
 ## Set-up
 

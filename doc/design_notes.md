@@ -11,3 +11,17 @@ With a 10 ps maximum step for the whole run, the link bench took over 5 minutes 
 ## Buffer sink headroom
 
 With a 300 mV input at the low end of the common-mode range, the headroom bench at tt gives the buffer's sink on the low side 10.6 mV above V_DSAT. The swing stage's NIC tails draw through its loads and move its low output to 1.0 V, so the follower's source sits at 0.26 V. Followers of twice the width raise the margin to 59 mV but cut the bandwidth from 2.07 to 1.89 GHz, so they were not kept. The row stays open until the swing stage's levels are set with the NIC current counted.
+
+## Sequencer netlist without a schematic
+
+On a clean clone every all-corner row that simulates nic_la ended in an error, because la_seq had only a `netlist` key. signoff reads each cell's ports from its `schematic` while it checks a bench's supplies, even where `netlist` is set, and the `[library]` schematic pattern pointed at an xschem netlist that la_seq does not have. A pending row over the whole spec check hid the errors, so CI passed with no gain or bandwidth measured. la_seq now gives its synthesised netlist as its schematic too, and each pending row names one row, so a met row fails CI when it is missed.
+
+## Operating-point benches in fast settle
+
+The ac, offset, noise and headroom benches hold clk still, so the sequencer's registers kept whichever state the operating-point solver reached first. In most runs that was fast high, so the offset loop sat in fast settle while gain and bandwidth were measured, and at ss_cold the ac and ac_cm benches disagreed (2.09 GHz against 2.22 GHz) because one run landed with fast low. At tt, `signoff sim signoff/nic_la.toml ac --corner tt` gave 39.32 dB and 2.08 GHz in fast settle and 39.01 dB and 2.22 GHz in normal mode. The loop adds about 0.3 dB of gain near 100 MHz in fast settle, which lowers the -3 dB point measured against it.
+
+Nodesets on the registers' storage nodes did not hold. They are only applied in the first Newton pass, and the high-gain offset loop made that pass fail in most mismatch samples and at ff_cold, after which gmin stepping discarded them. The top level is now split into the analog core, la_core, and the sequencer. The operating-point benches instantiate la_core with fast held low by a kit tie cell, as the woken sequencer holds it, and with bias_ok loaded by a kit inverter. The transient benches (link, wake, power) still run the whole nic_la with the sequencer's transistors.
+
+## Power bench time step
+
+The power bench ran its 4.3 us transient with a 100 ps step limit, so the power-down part, where nothing moves, cost as much as the data window. It took 365 s in the CI run, the longest of any bench. With a 1 ns limit the truncation-error control still follows the data edges, and `signoff sim signoff/nic_la.toml power --corner tt` gives the same active power (15.876 mW) and power-down current (6.2 nA) in 68 s.
