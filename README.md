@@ -11,7 +11,7 @@ en -> la_bias -> tails, bias_ok -> la_seq (clk) -> fast, ready
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from one `signoff run signoff/nic_la.toml` on 8 cores (the run behind this version, 11 minutes). No layout is drawn yet, so none of them is from an extracted netlist, and nothing here is signed off. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at ss and low at ff.
+Every figure below comes from the schematic with estimated wire loads, from `.ci/run` on a clean clone of this version on 8 cores, which took 9 minutes in all. No layout is drawn yet, so none of them is from an extracted netlist, and nothing here is signed off. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at ss and low at ff.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The input capacitance that the ac bench prints is 45.4 to 46.5 fF a side against
 
 The operating-point benches (ac, ac_cm, offset, noise, headroom) instantiate the analog core, `la_core`, with the sequencer's fast output held low by a kit tie cell, as the woken sequencer holds it. With a held clock the sequencer's registers would otherwise keep whichever state the solver finds, which was fast settle in most runs. The transient benches (link, link_cm, wake, power) run the whole macro with the sequencer's transistors.
 
-The longest benches in that run were link (about 5 minutes a run), link_cm and wake (about 4 minutes), with every core busy. The power bench took 6 minutes there and about 1 minute since its step limit was raised (see the design notes).
+The longest benches in that run, with every core busy, were link (5.0 minutes a run), wake (4.0 minutes), link_cm (3.4 minutes) and power (2.1 minutes). Every other bench ran in under 20 s.
 
 ## Set-up
 
