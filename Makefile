@@ -49,6 +49,20 @@ $(BUILD)/seq/la_seq.json: rtl/la_seq.sv flow/la_seq.ys
 $(BUILD)/seq/la_seq.spice: $(BUILD)/seq/la_seq.json flow/spice_netlist.py
 	python3 flow/spice_netlist.py $< $@
 
+# crossings outside CI: one run folder per crossing, mismatch only where the offset row asks for it
+CROSSING_BENCHES := ac nic loop startup headroom wake
+CROSSINGS := ff_hot_low ss_rc_low ff_rc_high
+
+.PHONY: crossings
+crossings: all
+	rm -rf $(BUILD)/crossings
+	status=0; for corner in $(CROSSINGS); do \
+	  signoff sim crossings/nic_la.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	    --out $(BUILD)/crossings/$$corner > $(BUILD)/crossings.$$corner.log 2>&1 || status=1; \
+	  signoff sim crossings/nic_la.toml offset --corner $$corner --samples 20 -j 2 \
+	    --out $(BUILD)/crossings/$$corner.offset > $(BUILD)/crossings.$$corner.offset.log 2>&1 || status=1; \
+	done; python3 crossings/table.py doc/crossings.md $(CROSSING_BENCHES) offset; exit $$status
+
 .PHONY: deps signoff test
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -61,3 +75,29 @@ signoff: deps all
 
 test: deps
 	python3 -m pytest -q tests
+
+# drawn chain: Magic builds the layout from the kit's generators; the LVS
+# schematic is the chain over its leaf netlists
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+all: layout
+layout: $(BUILD)/layout/la_chain.gds $(BUILD)/layout/la_chain.spice
+
+# magic keeps going after a Tcl error, so the GDS itself is checked
+$(BUILD)/layout/la_chain.gds: layout/la_chain.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/la_chain.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	test -s $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
+$(BUILD)/layout/la_chain.spice: $(BUILD)/xschem/la_stage_in.spice $(BUILD)/xschem/la_stage_nic.spice \
+		$(BUILD)/xschem/la_nic.spice spice/la_chain.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+layout-png: doc/la_chain_layout.png
+
+doc/la_chain_layout.png: $(BUILD)/layout/la_chain.gds layout/la_chain_png.py
+	$(PYTHON_EXE) layout/la_chain_png.py $< $@ 1200

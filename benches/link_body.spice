@@ -10,11 +10,15 @@ rclk clks clk 50
 xdut vdd 0 inp inn outp outn en clk ready nic_la
 cloadp outp 0 50f
 cloadn outn 0 50f
+xreadyload ready 0 0 vdd vdd readyb sky130_fd_sc_hd__inv_1
+xokload xdut.bias_ok 0 0 vdd vdd okb sky130_fd_sc_hd__inv_1
 
 * step control: the charge of this capacitor limits the time step to about
 * 10 ps from the first bit on, so the wake-up before it runs with long steps
 vstep tick 0 sin(0 1 12.5g 1.1u)
 cstep tick 0 10f
+
+.option method=gear
 
 .control
 set num_threads=1

@@ -70,6 +70,5 @@ if ac1.pm_normal_deg < pm_fast_deg
   let pm_deg = ac1.pm_normal_deg
 end
 print pm_deg
-echo "circuit: schematic"
 .endc
 .end

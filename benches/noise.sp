@@ -15,7 +15,6 @@ cloadn outn 0 50f
 
 .control
 set num_threads=1
-echo "circuit: schematic"
 echo "estimate: .noise at the operating point; ngspice devices are silent in transient"
 noise v(outp,outn) vdata dec 20 1e6 2e9
 setplot noise2

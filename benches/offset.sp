@@ -15,7 +15,6 @@ cloadn outn 0 50f
 
 .control
 set num_threads=1
-echo "circuit: schematic"
 op
 let out_mv = (v(outp) - v(outn)) * 1e3
 let out4_mv = (v(xdut.out4p) - v(xdut.out4n)) * 1e3

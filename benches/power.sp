@@ -16,10 +16,13 @@ rclk clks clk 50
 xdut vdd 0 inp inn outp outn en clk ready nic_la
 cloadp outp 0 50f
 cloadn outn 0 50f
+xreadyload ready 0 0 vdd vdd readyb sky130_fd_sc_hd__inv_1
+xokload xdut.bias_ok 0 0 vdd vdd okb sky130_fd_sc_hd__inv_1
+
+.option method=gear
 
 .control
 set num_threads=1
-echo "circuit: schematic"
 save i(vdd) v(vdd) v(ready)
 tran 1n 4.3u
 let supply = -i(vdd)

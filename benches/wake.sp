@@ -28,10 +28,24 @@ xdut2 vdd2 0 inp2 inn2 outp2 outn2 en2 clk2 ready2 nic_la
 cloadp2 outp2 0 50f
 cloadn2 outn2 0 50f
 
+* ready and bias_ok drive kit inverters, as the CDR input and a logic gate do
+xreadyload ready 0 0 vdd vdd readyb sky130_fd_sc_hd__inv_1
+xokload xdut.bias_ok 0 0 vdd vdd okb sky130_fd_sc_hd__inv_1
+xreadyload2 ready2 0 0 vdd2 vdd2 readyb2 sky130_fd_sc_hd__inv_1
+xokload2 xdut2.bias_ok 0 0 vdd2 vdd2 okb2 sky130_fd_sc_hd__inv_1
+
+* unit probes of the ramp case's bias lines at a typical tail drain
+vpd pd 0 0.6
+xpn2 pd xdut2.xcore.vbn pn2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpi2 pd xdut2.xcore.vbir pi2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+vpn2 pn2 0 0
+vpi2 pi2 0 0
+
+.option method=gear
+
 .control
 set num_threads=1
-echo "circuit: schematic"
-save v(outp) v(outn) v(ready) v(xdut.bias_ok) v(outp2) v(outn2) v(ready2) v(xdut2.bias_ok)
+save v(outp) v(outn) v(ready) v(xdut.bias_ok) v(outp2) v(outn2) v(ready2) v(xdut2.bias_ok) v(vdd2) i(vpn2) i(vpi2)
 tran 1n 2.5u
 let dout_en = v(outp) - v(outn)
 let ready_en = v(ready)
@@ -39,8 +53,11 @@ let ok_en = v(xdut.bias_ok)
 let dout_ramp = v(outp2) - v(outn2)
 let ready_ramp = v(ready2)
 let ok_ramp = v(xdut2.bias_ok)
+let vdd_ramp = v(vdd2)
+let vbn_ramp = i(vpn2)
+let vbir_ramp = i(vpi2)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat dout_en ready_en ok_en dout_ramp ready_ramp ok_ramp
+wrdata wake.dat dout_en ready_en ok_en dout_ramp ready_ramp ok_ramp vdd_ramp vbn_ramp vbir_ramp
 .endc
 .end

@@ -96,8 +96,8 @@ Second review
    * - R2-1
      - Once the last stage limits, the filter sees offset only as shifted crossings, and the loop gain falls by about 20 times.
      - open
-     - Not fixed yet. No bench measures the loop under data.
-     - Listed as offset_under_data in the pending list.
+     - See C-6 and AR-2 below.
+     - The offset_data bench, listed as offset_under_data in the pending list.
    * - R2-2
      - The wake row can pass when ready rises before the offset settles.
      - handled
@@ -110,11 +110,136 @@ Second review
      - Project row nic_cap_bias (nic bench, gate bias over threshold, at least 150 mV).
    * - R2-4
      - The NIC tails lower the swing stage's low output and take the buffer sink's headroom.
-     - open
-     - Not fixed yet (see the design notes).
-     - Project row headroom, -129.2 mV at ss_hot against 50 mV, listed as pending.
+     - handled
+     - See C-5 below.
+     - Project row headroom at every corner, on the extracted chain.
    * - R2-5
      - The input common-mode range, vdd - 0.5 V to vdd - 0.3 V, is never simulated.
      - handled
      - The ac bench runs at both ends at every corner, and the link bench at vdd - 0.5 V at ss_cold.
      - Project rows gain_cm, bandwidth_cm, function_cm.
+
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed against the specification after it met
+every binding transistor row on the schematic. Each finding is a failing case
+seen in a run of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C-1
+     - On a clean clone every all-corner row that simulates nic_la ended in an
+       error, because signoff reads la_seq's ports from a schematic that did not
+       exist. A wildcard pending row over the spec check turned the errors into
+       an open verdict, so CI was green with no gain or bandwidth measured.
+     - serious
+     - la_seq takes its synthesised netlist as its schematic, and every pending
+       row names one row.
+     - Every all-corner row in CI, measured at tt, ss_cold, ss_hot and ff_cold.
+   * - C-2
+     - During the wake bench's supply ramp, bias_ok and ready followed the supply
+       at about 0.6·v(vdd) before the bias started (ready 0.50 V at a supply of
+       0.84 V at ss_cold). A CDR on the same supply reads ready high.
+     - serious
+     - bias_ok has a weak keeper that holds it low at every supply, and its trip
+       compares two currents that both scale with the bias (0.875 to 0.950 of
+       the final current on the enable step). ready itself still floats at
+       about 0.59·v(vdd) below about 0.95 V of supply, from the sequencer's own
+       output, and a pull-down on ready is not built yet.
+     - Project rows false_ready_fast (wake bench, 1 us ramp) and
+       false_ready_slow (startup bench, 10 us ramp), both still missed and
+       listed as pending.
+   * - C-3
+     - ready was unloaded and the wake bench integrated trapezoidally at a 1 ns
+       step, so ready dipped to -0.25 V at its rising edge and rang by 65 mV.
+     - moderate
+     - ready and bias_ok drive a kit inverter's input in every bench, and the
+       benches with logic edges use gear integration.
+     - The wake, link, power and startup benches.
+   * - C-4
+     - The startup bench loaded la_bias with a typed-in copy of the tails'
+       sizes, which goes stale at the first resize.
+     - moderate
+     - The startup bench loads la_bias with the real chain, buffer and offset
+       loop.
+     - The startup row at every corner.
+   * - C-5
+     - At ss_hot the swing stage's low output sat at 0.89 V, the buffer's low
+       output at 0.17 V, and the NIC-4 tails and the buffer sinks were 103 and
+       129 mV out of saturation.
+     - serious
+     - The stage levels count the NIC current (the swing stage's NIC tails
+       are halved), the buffer uses wider nfet_01v8_lvt followers, and the
+       feedback pair is set to the swing stage's levels.
+     - Project row headroom at every corner.
+   * - C-6
+     - The offset loop senses the swing stage, which limits under data. Worked
+       at tt, the loop gain under 300 mVppd of data falls to 0.54 and a worst
+       mismatch sample of 8.5 mV leaves 5.5 mV.
+     - serious
+     - Not fixed yet. A first design with gain after the filter and a larger RC
+       slowed fast settle until the wake row missed at three corners (2349 ns
+       at tt), so it was not kept.
+     - Project row offset_under_data at ss_cold and ss_hot, 40 and 300 mVppd.
+
+
+Review of the plan's amendments
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR-1
+     - A pull-down set to trip at 0.9 of the final current at ss_hot needs 1.6
+       times the final current at ff_cold, so ready never rises there.
+     - serious
+     - The row judges ready, not bias_ok. A keeper sets bias_ok's default and
+       the trip compares two currents that both scale with the bias.
+     - The startup bench's ``trip_fraction`` and the false-ready rows, which
+       still miss (see C-2).
+   * - AR-2
+     - At 300 mVppd the loop gain under data falls to 0.54 and a worst sample
+       of 8.5 mV leaves 5.5 mV.
+     - serious
+     - Gain after the filter with a larger RC, tried and not kept (see C-6).
+     - The offset_data bench. Its row is not yet held in CI and is listed as
+       offset_under_data in the pending list.
+   * - AR-3
+     - Benches that read device parameters inside the chain fail once the
+       chain is extracted, flat and renumbered.
+     - serious
+     - Every probed inner net is labelled in la_chain's top cell, and the
+       headroom and nic benches take V_DSAT and V_th from replica kit devices
+       held at the extracted node voltages. The NIC return ratio takes both
+       admittances from one reference chain built from the leaf schematics.
+     - The headroom, nic_loop_gain, nic_latch and nic_cap_bias rows on the
+       extracted chain at every corner.
+   * - AR-4
+     - A fault planted in a chain leaf's schematic breaks LVS or never reaches
+       the extracted chain that the benches simulate.
+     - moderate
+     - The circuit fault is planted in la_outbuf, which stays schematic. The
+       layout fault is planted in the chain's layout script.
+     - The faults entries of both configurations.
+   * - AR-5
+     - On a 10 us ramp the 20-clock count takes 70 mV of supply, and nothing
+       read that run.
+     - moderate
+     - The startup bench runs the whole circuit on a 10 us ramp with the real
+       loads.
+     - Project row false_ready_slow, still missed and listed as pending.

@@ -12,7 +12,9 @@ xn2 vdd vss outp2 outn2 vbn la_nic k=0.64
 xs3 vdd vss outp2 outn2 outp3 outn3 vbn la_stage_nic k=0.512
 xn3 vdd vss outp3 outn3 vbn la_nic k=0.512
 
-* swing stage: constant I*R tail and 0.69 um loads that track the bias replica
+* swing stage: constant I*R tail and 0.69 um loads that track the bias replica.
+* Its nic runs at half current so that the low output stays high enough for
+* the buffer's sinks at ss_hot.
 xs4 vdd vss outp3 outn3 outp outn vbir la_stage_nic k=0.4096 rw=0.69 r1=414
-xn4 vdd vss outp outn vbn la_nic k=0.4096 c=0.5
+xn4 vdd vss outp outn vbn la_nic k=0.4096 c=0.5 t=0.5
 .ends

@@ -726,8 +726,24 @@ C {devices/lab_pin.sym} 1240 2290 0 1 {name=l206 sig_type=std_logic lab=vg}
 T {loop compensation} 1280 2280 0 0 0.2 0.2 {}
 T {bias_ok detector} 0 2520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 2600 0 0 {name=MDP1
-W=4
+W=8.6
 L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 2600 0 0 {name=l301 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 60 2570 0 1 {name=l302 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 60 2630 0 1 {name=l303 sig_type=std_logic lab=dp1}
+C {devices/lab_pin.sym} 60 2600 0 1 {name=l304 sig_type=std_logic lab=vdd}
+T {0.86 of a core unit} 80 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 2600 0 0 {name=MCP1
+W=4
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -736,13 +752,29 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2600 0 0 {name=l207 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 60 2570 0 1 {name=l208 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 60 2630 0 1 {name=l209 sig_type=std_logic lab=zn}
-C {devices/lab_pin.sym} 60 2600 0 1 {name=l210 sig_type=std_logic lab=vdd}
-T {0.8 of half a unit} 80 2620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 2600 0 0 {name=MDN1
-W=1
+C {devices/lab_pin.sym} 220 2600 0 0 {name=l305 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 2570 0 1 {name=l306 sig_type=std_logic lab=dp1}
+C {devices/lab_pin.sym} 260 2630 0 1 {name=l307 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 260 2600 0 1 {name=l308 sig_type=std_logic lab=vdd}
+T {holds dp1 near vn} 280 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 2600 0 0 {name=MCN1
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 2600 0 0 {name=l309 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 460 2570 0 1 {name=l310 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 460 2630 0 1 {name=l311 sig_type=std_logic lab=dn1}
+C {devices/lab_pin.sym} 460 2600 0 1 {name=l312 sig_type=std_logic lab=vss}
+T {holds dn1 near vbn} 480 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 2600 0 0 {name=MDN1
+W=2
 L=0.5
 nf=1
 mult=1
@@ -752,11 +784,60 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 220 2600 0 0 {name=l211 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 260 2570 0 1 {name=l212 sig_type=std_logic lab=zn}
-C {devices/lab_pin.sym} 260 2630 0 1 {name=l213 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 260 2600 0 1 {name=l214 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 440 2600 0 0 {name=MDR1
+C {devices/lab_pin.sym} 620 2600 0 0 {name=l313 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 660 2570 0 1 {name=l314 sig_type=std_logic lab=dn1}
+C {devices/lab_pin.sym} 660 2630 0 1 {name=l315 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 2600 0 1 {name=l316 sig_type=std_logic lab=vss}
+T {one vbn unit} 680 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2600 0 0 {name=MDH
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 2600 0 0 {name=l317 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 860 2570 0 1 {name=l318 sig_type=std_logic lab=dh}
+C {devices/lab_pin.sym} 860 2630 0 1 {name=l319 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 2600 0 1 {name=l320 sig_type=std_logic lab=vss}
+T {about 0.1 unit} 880 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2600 0 0 {name=MDHS
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2600 0 0 {name=l321 sig_type=std_logic lab=bias_ok}
+C {devices/lab_pin.sym} 1060 2570 0 1 {name=l322 sig_type=std_logic lab=dn1}
+C {devices/lab_pin.sym} 1060 2630 0 1 {name=l323 sig_type=std_logic lab=dh}
+C {devices/lab_pin.sym} 1060 2600 0 1 {name=l324 sig_type=std_logic lab=vss}
+T {hysteresis once ok} 1080 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 2600 0 0 {name=MKN
+W=0.42
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2600 0 0 {name=l325 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 2570 0 1 {name=l326 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1260 2630 0 1 {name=l327 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 1260 2600 0 1 {name=l328 sig_type=std_logic lab=vdd}
+T {keeper, 1 to 4% of the pair} 1280 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 2600 0 0 {name=MDR1
 W=1
 L=0.15
 nf=1
@@ -767,12 +848,16 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2600 0 0 {name=l215 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 460 2570 0 1 {name=l216 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 460 2630 0 1 {name=l217 sig_type=std_logic lab=zn}
-C {devices/lab_pin.sym} 460 2600 0 1 {name=l218 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 2600 0 0 {name=MDP2
-W=2.28
+C {devices/lab_pin.sym} 1420 2600 0 0 {name=l329 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1460 2570 0 1 {name=l330 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1460 2630 0 1 {name=l331 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 1460 2600 0 1 {name=l332 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 2780 0 0 {name=CZ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 2750 0 1 {name=l333 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 40 2810 0 1 {name=l334 sig_type=std_logic lab=zn}
+T {zn follows a fast ramp} 80 2800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 2780 0 0 {name=MDP2
+W=2.3
 L=1
 nf=1
 mult=1
@@ -782,12 +867,42 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2600 0 0 {name=l219 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 660 2570 0 1 {name=l220 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 660 2630 0 1 {name=l221 sig_type=std_logic lab=zr}
-C {devices/lab_pin.sym} 660 2600 0 1 {name=l222 sig_type=std_logic lab=vdd}
-T {servo in balance} 680 2620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2600 0 0 {name=MDN2
+C {devices/lab_pin.sym} 220 2780 0 0 {name=l335 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 260 2750 0 1 {name=l336 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 260 2810 0 1 {name=l337 sig_type=std_logic lab=dp2}
+C {devices/lab_pin.sym} 260 2780 0 1 {name=l338 sig_type=std_logic lab=vdd}
+T {trips at 0.57 of the servo tail} 280 2800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 2780 0 0 {name=MCP2
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 2780 0 0 {name=l339 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 2750 0 1 {name=l340 sig_type=std_logic lab=dp2}
+C {devices/lab_pin.sym} 460 2810 0 1 {name=l341 sig_type=std_logic lab=zr}
+C {devices/lab_pin.sym} 460 2780 0 1 {name=l342 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 2780 0 0 {name=MCN2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 2780 0 0 {name=l343 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 660 2750 0 1 {name=l344 sig_type=std_logic lab=zr}
+C {devices/lab_pin.sym} 660 2810 0 1 {name=l345 sig_type=std_logic lab=dn2}
+C {devices/lab_pin.sym} 660 2780 0 1 {name=l346 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2780 0 0 {name=MDN2
 W=2
 L=1
 nf=1
@@ -798,11 +913,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2600 0 0 {name=l223 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 860 2570 0 1 {name=l224 sig_type=std_logic lab=zr}
-C {devices/lab_pin.sym} 860 2630 0 1 {name=l225 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 2600 0 1 {name=l226 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2600 0 0 {name=MDR2
+C {devices/lab_pin.sym} 820 2780 0 0 {name=l347 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 860 2750 0 1 {name=l348 sig_type=std_logic lab=dn2}
+C {devices/lab_pin.sym} 860 2810 0 1 {name=l349 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 2780 0 1 {name=l350 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2780 0 0 {name=MDR2
 W=1
 L=0.15
 nf=1
@@ -813,11 +928,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2600 0 0 {name=l227 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1060 2570 0 1 {name=l228 sig_type=std_logic lab=zr}
-C {devices/lab_pin.sym} 1060 2630 0 1 {name=l229 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 2600 0 1 {name=l230 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 2600 0 0 {name=MRP
+C {devices/lab_pin.sym} 1020 2780 0 0 {name=l351 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1060 2750 0 1 {name=l352 sig_type=std_logic lab=zr}
+C {devices/lab_pin.sym} 1060 2810 0 1 {name=l353 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 2780 0 1 {name=l354 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 2780 0 0 {name=MRP
 W=1
 L=0.15
 nf=1
@@ -828,11 +943,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2600 0 0 {name=l231 sig_type=std_logic lab=zr}
-C {devices/lab_pin.sym} 1260 2570 0 1 {name=l232 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1260 2630 0 1 {name=l233 sig_type=std_logic lab=zrb}
-C {devices/lab_pin.sym} 1260 2600 0 1 {name=l234 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 2600 0 0 {name=MRN
+C {devices/lab_pin.sym} 1220 2780 0 0 {name=l355 sig_type=std_logic lab=zr}
+C {devices/lab_pin.sym} 1260 2750 0 1 {name=l356 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1260 2810 0 1 {name=l357 sig_type=std_logic lab=zrb}
+C {devices/lab_pin.sym} 1260 2780 0 1 {name=l358 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2780 0 0 {name=MRN
 W=0.5
 L=0.15
 nf=1
@@ -843,11 +958,42 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2600 0 0 {name=l235 sig_type=std_logic lab=zr}
-C {devices/lab_pin.sym} 1460 2570 0 1 {name=l236 sig_type=std_logic lab=zrb}
-C {devices/lab_pin.sym} 1460 2630 0 1 {name=l237 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1460 2600 0 1 {name=l238 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 40 2780 0 0 {name=MOP1
+C {devices/lab_pin.sym} 1420 2780 0 0 {name=l359 sig_type=std_logic lab=zr}
+C {devices/lab_pin.sym} 1460 2750 0 1 {name=l360 sig_type=std_logic lab=zrb}
+C {devices/lab_pin.sym} 1460 2810 0 1 {name=l361 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1460 2780 0 1 {name=l362 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 40 2960 0 0 {name=MOP1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 2960 0 0 {name=l363 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 60 2930 0 1 {name=l364 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 60 2990 0 1 {name=l365 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 60 2960 0 1 {name=l366 sig_type=std_logic lab=vdd}
+T {nor of both} 80 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 2960 0 0 {name=MOP2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 2960 0 0 {name=l367 sig_type=std_logic lab=zrb}
+C {devices/lab_pin.sym} 260 2930 0 1 {name=l368 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 260 2990 0 1 {name=l369 sig_type=std_logic lab=bias_ok}
+C {devices/lab_pin.sym} 260 2960 0 1 {name=l370 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 440 2960 0 0 {name=MON1
 W=2
 L=0.15
 nf=1
@@ -856,14 +1002,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2780 0 0 {name=l239 sig_type=std_logic lab=zn}
-C {devices/lab_pin.sym} 60 2750 0 1 {name=l240 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 60 2810 0 1 {name=l241 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 60 2780 0 1 {name=l242 sig_type=std_logic lab=vdd}
-T {nor of both} 80 2800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 2780 0 0 {name=MOP2
+C {devices/lab_pin.sym} 420 2960 0 0 {name=l371 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 460 2930 0 1 {name=l372 sig_type=std_logic lab=bias_ok}
+C {devices/lab_pin.sym} 460 2990 0 1 {name=l373 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 2960 0 1 {name=l374 sig_type=std_logic lab=vss}
+T {strong pull-down, low at low supply} 480 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 2960 0 0 {name=MON2
 W=2
 L=0.15
 nf=1
@@ -872,102 +1018,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 220 2780 0 0 {name=l243 sig_type=std_logic lab=zrb}
-C {devices/lab_pin.sym} 260 2750 0 1 {name=l244 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 260 2810 0 1 {name=l245 sig_type=std_logic lab=okb_n}
-C {devices/lab_pin.sym} 260 2780 0 1 {name=l246 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 440 2780 0 0 {name=MON1
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2780 0 0 {name=l247 sig_type=std_logic lab=zn}
-C {devices/lab_pin.sym} 460 2750 0 1 {name=l248 sig_type=std_logic lab=okb_n}
-C {devices/lab_pin.sym} 460 2810 0 1 {name=l249 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 460 2780 0 1 {name=l250 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 640 2780 0 0 {name=MON2
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 620 2780 0 0 {name=l251 sig_type=std_logic lab=zrb}
-C {devices/lab_pin.sym} 660 2750 0 1 {name=l252 sig_type=std_logic lab=okb_n}
-C {devices/lab_pin.sym} 660 2810 0 1 {name=l253 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 660 2780 0 1 {name=l254 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2780 0 0 {name=MIP1
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 820 2780 0 0 {name=l255 sig_type=std_logic lab=okb_n}
-C {devices/lab_pin.sym} 860 2750 0 1 {name=l256 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 2810 0 1 {name=l257 sig_type=std_logic lab=ok1}
-C {devices/lab_pin.sym} 860 2780 0 1 {name=l258 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2780 0 0 {name=MIN1
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2780 0 0 {name=l259 sig_type=std_logic lab=okb_n}
-C {devices/lab_pin.sym} 1060 2750 0 1 {name=l260 sig_type=std_logic lab=ok1}
-C {devices/lab_pin.sym} 1060 2810 0 1 {name=l261 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 2780 0 1 {name=l262 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 2780 0 0 {name=MIP2
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2780 0 0 {name=l263 sig_type=std_logic lab=ok1}
-C {devices/lab_pin.sym} 1260 2750 0 1 {name=l264 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1260 2810 0 1 {name=l265 sig_type=std_logic lab=bias_ok}
-C {devices/lab_pin.sym} 1260 2780 0 1 {name=l266 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 2780 0 0 {name=MIN2
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2780 0 0 {name=l267 sig_type=std_logic lab=ok1}
-C {devices/lab_pin.sym} 1460 2750 0 1 {name=l268 sig_type=std_logic lab=bias_ok}
-C {devices/lab_pin.sym} 1460 2810 0 1 {name=l269 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1460 2780 0 1 {name=l270 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 2960 0 0 {name=l375 sig_type=std_logic lab=zrb}
+C {devices/lab_pin.sym} 660 2930 0 1 {name=l376 sig_type=std_logic lab=bias_ok}
+C {devices/lab_pin.sym} 660 2990 0 1 {name=l377 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 2960 0 1 {name=l378 sig_type=std_logic lab=vss}
 T {wire loads} 0 3040 0 0 0.4 0.4 {}
 C {devices/parax_cap.sym} 40 3120 0 0 {name=CW1 gnd=vss value=100f m=1}
 C {devices/lab_pin.sym} 40 3110 0 1 {name=l271 sig_type=std_logic lab=vbn}

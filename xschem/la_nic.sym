@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname k=@k c=@c"
-template="name=x1 k=1 c=1"
+format="@name @pinlist @symname k=@k c=@c t=@t"
+template="name=x1 k=1 c=1 t=1"
 }
 V {}
 S {}

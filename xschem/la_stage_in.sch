@@ -39,7 +39,3 @@ C {devices/lab_pin.sym} -20 220 0 0 {name=l23 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {tail 24 units} 40 260 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 260 220 0 0 {name=C1 gnd=vss value=3f m=1}
-C {devices/lab_pin.sym} 260 210 0 0 {name=l26 sig_type=std_logic lab=outp}
-C {devices/parax_cap.sym} 520 220 0 0 {name=C2 gnd=vss value=3f m=1}
-C {devices/lab_pin.sym} 520 210 0 0 {name=l27 sig_type=std_logic lab=outn}

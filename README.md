@@ -9,46 +9,23 @@ inp/inn -> la_stage_in -> 4 x (la_stage_nic + la_nic) -> la_outbuf -> outp/outn
 en -> la_bias -> tails, bias_ok -> la_seq (clk) -> fast, ready
 ```
 
+## Layout
+
+The NIC chain (the input stage, the four NIC stages and their NICs) is drawn as one cell, `la_chain`, by the Magic script `layout/la_chain.tcl` (`make layout`, picture by `make layout-png`). Its input pairs, tails and NIC pairs are common-centroid with dummies, its loads are interleaved between dummy resistors, and every port and probed inner net is labelled in the top cell. `signoff/la_chain.toml` holds its DRC, LVS, capacitance extraction and one row on the chain alone (bandwidth with the TIA model in and the buffer's input capacitance out, at least 1.8 GHz). In `signoff/nic_la.toml` every bench simulates the extracted chain, while the buffer, the offset loop, the bias and the sequencer stay schematic.
+
+![la_chain layout](doc/la_chain_layout.png)
+
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from `.ci/run` on a clean clone of this version on 8 cores, which took 9 minutes in all. No layout is drawn yet, so none of them is from an extracted netlist, and nothing here is signed off. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at ss and low at ff.
+The per-corner figures of this version are written by `make signoff` to `build/signoff/nic_la/spec/table.md`, and CI prints them. The table that stood here was made on the schematic chain and no longer describes the circuit, so it was withdrawn. It will come back from a CI run once the open rows below are closed.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| gain | at least 28 dB | 39.0 | 38.0 | 39.1 | 39.6 | ac |
-| bandwidth | at least 1.6 GHz | 2.22 | 2.22 | 2.11 | 2.26 | ac |
-| bandwidth (stretch) | at least 2.2 GHz | 2.22 | 2.22 | 2.11, missed | 2.26 | ac |
-| jitter_40 | at most 30 ps | 1.04 | 0.96 | 1.06 | 1.23 | link |
-| jitter_300 | at most 30 ps | 0.99 | 0.83 | 0.92 | 1.02 | link |
-| swing_40 | at least 600 mVppd | 1218 | 1033 | 1059 | 1386 | link |
-| swing_300 | at least 600 mVppd | 1217 | 1034 | 1056 | 1385 | link |
-| function, function_typical | 0 errors | 0 | 0 | 0 | 0 | link |
-| offset, worst of 20 samples | at most 1.5 mV | | 0.34 | 0.27 | | offset |
-| wake | at most 1000 ns | 440 | 520 | 460 | 440 | wake |
-| power_active | at most 50 mW | 15.9 | | | | power |
-| power_down | at most 2 uA | 0.006 | | | | power |
-| nic_loop_gain | below 1 | 0.64 | 0.64 | 0.65 | 0.61 | nic |
-| nic_latch | 0 | 0 | 0 | 0 | 0 | nic |
-| offset_loop_margin | at least 45 deg | 88.8 | 89.4 | 88.5 | 88.8 | loop |
-| bias_startup | at most 300 ns | 54 | 132 | 80 | 104 | startup |
-| noise (stretch, .noise estimate) | at most 200 uV | 252, missed | 220, missed | 300, missed | 208, missed | noise |
+`signoff run signoff/la_chain.toml` passed (SIGNOFF PASS) with the chain alone at 2.53 to 3.30 GHz extracted. A whole `signoff run signoff/nic_la.toml` in the working tree with the extracted chain, before the offset loop was returned to its earlier design, met gain (38.9 dB worst), bandwidth (2.26 GHz worst, ss_hot), jitter, swing, function, offset, power, nic, loop, startup, headroom and the common-mode rows at every corner, and took 27 minutes with other simulations running beside it. Rows not met or not built are listed in `signoff/pending`, which CI prints. The most important open items are:
 
-The project's own rows are held at the same corners.
+- ready during a supply ramp (false_ready_fast and false_ready_slow), where the sequencer's output floats at about 0.59·v(vdd) at low supply and the bias lines follow the supply.
+- The offset loop under data (offset_under_data). A first design with gain after the filter met the loop's margin but slowed fast settle past the wake row, so it was not kept.
+- The crossings table (`make crossings`, doc/crossings.md), which was not run on this circuit.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| wake_order (ready before the offset settles) | 0 | 0 | 0 | 0 | 0 | wake |
-| gain_cm, worse end of vdd - 0.5 to vdd - 0.3 V | at least 28 dB | 39.0 | 37.9 | 39.0 | 39.5 | ac_cm |
-| bandwidth_cm, worse end | at least 1.6 GHz | 2.22 | 2.22 | 2.11 | 2.25 | ac_cm |
-| function_cm, 40 mVppd at vdd - 0.5 V | 0 errors | | 0 | | | link_cm |
-| headroom | at least 50 mV | 10.6, missed | 35.2, missed | -129.2, missed | 206.8 | headroom |
-| nic_cap_bias | at least 150 mV | 437 | 271 | 530 | 272 | nic |
-
-The input capacitance that the ac bench prints is 45.4 to 46.5 fF a side against the 50 fF budget, and no corner shows gain peaking above the 100 MHz value. Rows not met or not built are listed in `signoff/pending`, which CI prints.
-
-The operating-point benches (ac, ac_cm, offset, noise, headroom) instantiate the analog core, `la_core`, with the sequencer's fast output held low by a kit tie cell, as the woken sequencer holds it. With a held clock the sequencer's registers would otherwise keep whichever state the solver finds, which was fast settle in most runs. The transient benches (link, link_cm, wake, power) run the whole macro with the sequencer's transistors.
-
-The longest benches in that run, with every core busy, were link (5.0 minutes a run), wake (4.0 minutes), link_cm (3.4 minutes) and power (2.1 minutes). Every other bench ran in under 20 s.
+The operating-point benches (ac, ac_cm, offset, noise, headroom) instantiate the analog core, `la_core`, with the sequencer's fast output held low by a kit tie cell, as the woken sequencer holds it. The transient benches (link, link_cm, wake, power, startup) run the whole macro with the sequencer's transistors, with ready and bias_ok loaded by kit inverters and gear integration.
 
 ## Set-up
 
