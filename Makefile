@@ -10,11 +10,18 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 all: netlists benches
 
-benches: $(BUILD)/benches/prbs7.spice
+benches: $(BUILD)/benches/prbs7.spice $(BUILD)/benches/la_chain_ref.spice
 
 $(BUILD)/benches/prbs7.spice: nicla/prbs.py
 	@mkdir -p $(@D)
 	python3 -m nicla.prbs $@
+
+# the chain over its leaf schematics under another name, so that a bench can
+# hold it beside the extracted chain for device figures
+$(BUILD)/benches/la_chain_ref.spice: spice/la_chain.spice
+	@mkdir -p $(@D)
+	{ echo '* written by make from spice/la_chain.spice'; \
+	  sed 's/^\.subckt la_chain /.subckt la_chain_ref /' $<; } > $@
 
 netlists: $(NETLISTS)
 
@@ -49,19 +56,22 @@ $(BUILD)/seq/la_seq.json: rtl/la_seq.sv flow/la_seq.ys
 $(BUILD)/seq/la_seq.spice: $(BUILD)/seq/la_seq.json flow/spice_netlist.py
 	python3 flow/spice_netlist.py $< $@
 
-# crossings outside CI: one run folder per crossing, mismatch only where the offset row asks for it
+# crossings outside CI: one run folder per crossing, the crossings side by
+# side, mismatch only where the offset row asks for it
 CROSSING_BENCHES := ac nic loop startup headroom wake
 CROSSINGS := ff_hot_low ss_rc_low ff_rc_high
+CROSSING_JOBS ?= 2
 
 .PHONY: crossings
 crossings: all
 	rm -rf $(BUILD)/crossings
-	status=0; for corner in $(CROSSINGS); do \
-	  signoff sim crossings/nic_la.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
-	    --out $(BUILD)/crossings/$$corner > $(BUILD)/crossings.$$corner.log 2>&1 || status=1; \
-	  signoff sim crossings/nic_la.toml offset --corner $$corner --samples 20 -j 2 \
-	    --out $(BUILD)/crossings/$$corner.offset > $(BUILD)/crossings.$$corner.offset.log 2>&1 || status=1; \
-	done; python3 crossings/table.py doc/crossings.md $(CROSSING_BENCHES) offset; exit $$status
+	for corner in $(CROSSINGS); do \
+	  { signoff sim crossings/nic_la.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(CROSSING_JOBS) \
+	      --out $(BUILD)/crossings/$$corner > $(BUILD)/crossings.$$corner.log 2>&1; \
+	    signoff sim crossings/nic_la.toml offset --corner $$corner --samples 20 -j $(CROSSING_JOBS) \
+	      --out $(BUILD)/crossings/$$corner.offset > $(BUILD)/crossings.$$corner.offset.log 2>&1; } & \
+	done; wait
+	python3 crossings/table.py doc/crossings.md $(CROSSING_BENCHES) offset
 
 .PHONY: deps signoff test
 deps:

@@ -7,7 +7,7 @@ xtia tiap tian data 0 cm tia_model
 vsensep tiap inp 0
 vsensen tian inn 0
 ven en 0 {vdd}
-xdut vdd 0 inp inn outp outn en fast bias_ok la_core
+xdut vdd 0 inp inn outp outn en fast bias_ok hold la_core
 .include $ROOT/benches/woken.spice
 cloadp outp 0 50f
 cloadn outn 0 50f

@@ -8,7 +8,7 @@ vcm cm 0 {vdd - 0.4}
 vdata data 0 dc 0 ac 1
 xtia inp inn data 0 cm tia_model
 ven en 0 {vdd}
-xbias vdd 0 en vbn vbir bias_ok la_bias
+xbias vdd 0 en vbn vbir bias_ok hold la_bias
 xchain vdd 0 inp inn outp outn fbp fbn vbn vbir la_chain
 
 * buffer input: la_outbuf with its 50 fF loads takes 16.8 fF a side at 1.6 GHz at tt

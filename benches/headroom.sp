@@ -2,52 +2,26 @@ headroom: tail and sink margins of nic_la, full-swing input at the low end of th
 .include $ROOT/spice/la_chain.spice
 .include $ROOT/spice/nic_la.spice
 .include $ROOT/benches/tia_model.spice
+.include $ROOT/build/benches/la_chain_ref.spice
+.include $ROOT/build/xschem/la_stage_in.spice
+.include $ROOT/build/xschem/la_stage_nic.spice
+.include $ROOT/build/xschem/la_nic.spice
 
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd - 0.5}
 vdata data 0 dc 0.3
 xtia inp inn data 0 cm tia_model
 ven en 0 {vdd}
-xdut vdd 0 inp inn outp outn en fast bias_ok la_core
+xdut vdd 0 inp inn outp outn en fast bias_ok hold la_core
 .include $ROOT/benches/woken.spice
 cloadp outp 0 50f
 cloadn outn 0 50f
 
-* replicas of the chain's tails with la_chain's sizes, gates on the same bias
-* line; their drains are set to the chain's tail and nic source nodes after the
-* first operating point, so only nets of the chain are read
-.subckt tail_replica d g w=1 nf=1
-xm d g 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W={w} nf={nf} ad={int((nf+1)/2)*w/nf*0.29}
-+ as={int((nf+2)/2)*w/nf*0.29} pd={2*int((nf+1)/2)*(w/nf + 0.29)} ps={2*int((nf+2)/2)*(w/nf + 0.29)}
-.ends tail_replica
-
-vrinput rinput 0 0
-xrinput rinput xdut.vbn tail_replica w=48 nf=8
-vrs1 rs1 0 0
-xrs1 rs1 xdut.vbn tail_replica w={48*0.8} nf=8
-vrs2 rs2 0 0
-xrs2 rs2 xdut.vbn tail_replica w={48*0.64} nf=8
-vrs3 rs3 0 0
-xrs3 rs3 xdut.vbn tail_replica w={48*0.512} nf=8
-vrs4 rs4 0 0
-xrs4 rs4 xdut.vbir tail_replica w={48*0.4096} nf=8
-
-vrn1p rn1p 0 0
-xrn1p rn1p xdut.vbn tail_replica w={10*0.8} nf=2
-vrn1n rn1n 0 0
-xrn1n rn1n xdut.vbn tail_replica w={10*0.8} nf=2
-vrn2p rn2p 0 0
-xrn2p rn2p xdut.vbn tail_replica w={10*0.64} nf=2
-vrn2n rn2n 0 0
-xrn2n rn2n xdut.vbn tail_replica w={10*0.64} nf=2
-vrn3p rn3p 0 0
-xrn3p rn3p xdut.vbn tail_replica w={10*0.512} nf=2
-vrn3n rn3n 0 0
-xrn3n rn3n xdut.vbn tail_replica w={10*0.512} nf=2
-vrn4p rn4p 0 0
-xrn4p rn4p xdut.vbn tail_replica w={10*0.4096*0.5} nf=2
-vrn4n rn4n 0 0
-xrn4n rn4n xdut.vbn tail_replica w={10*0.4096*0.5} nf=2
+* Reference chain from the leaf schematics, written by make from
+* spice/la_chain.spice, on the same input and bias lines. The extracted chain's
+* devices are renumbered, so V_DSAT comes from the reference device at the same
+* gate voltage and V_DS from the chain's own node.
+xref vdd 0 inp inn rout4p rout4n rfbp rfbn xdut.vbn xdut.vbir la_chain_ref
 
 .control
 set num_threads=1
@@ -62,28 +36,35 @@ let out4_low_v = min(v(xdut.out4p), v(xdut.out4n))
 let out_low_v = min(v(outp), v(outn))
 print out4_low_v out_low_v
 
-* replica drains onto the chain's nodes
-let node = v({$chain}.xin{$sep}tail)
-alter vrinput dc = $&node
-foreach s 1 2 3 4
-  let node = v({$chain}.xs{$s}{$sep}tail)
-  alter vrs{$s} dc = $&node
-  let node = v({$chain}.xn{$s}{$sep}sp)
-  alter vrn{$s}p dc = $&node
-  let node = v({$chain}.xn{$s}{$sep}sn)
-  alter vrn{$s}n dc = $&node
-end
-op
-
-* chain tails and nic tails
+* input and stage tails, then nic tails. The reference differs from the chain
+* mainly at the input stage's outputs, which only the chain's feedback pair
+* loads.
+set nfet = "msky130_fd_pr__nfet_01v8"
 let margin_mv = 1e9
-foreach tail input s1 s2 s3 s4 n1p n1n n2p n2n n3p n3n n4p n4n
-  let margin = (v(r{$tail}) - @m.xr{$tail}.xm.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-  echo "tail $tail margin $&margin mV"
-  if margin < margin_mv
-    let margin_mv = margin
-  end
+let reference_offset_mv = 0
+foreach stage in s1 s2 s3 s4
+  let node = v({$chain}.x{$stage}{$sep}tail)
+  let margin = (node - @m.xref.x{$stage}.xm3.{$nfet}[vdsat]) * 1e3
+  let offset = abs(node - v(xref.x{$stage}.tail)) * 1e3
+  echo "tail $stage margin $&margin mV, reference $&offset mV off"
+  let margin_mv = margin * (margin lt margin_mv) + margin_mv * (margin ge margin_mv)
+  let reference_offset_mv = offset * (offset gt reference_offset_mv) + reference_offset_mv * (offset le reference_offset_mv)
 end
+foreach stage n1 n2 n3 n4
+  let node = v({$chain}.x{$stage}{$sep}sp)
+  let margin = (node - @m.xref.x{$stage}.xm3.{$nfet}[vdsat]) * 1e3
+  let offset = abs(node - v(xref.x{$stage}.sp)) * 1e3
+  echo "tail $stage sp margin $&margin mV, reference $&offset mV off"
+  let margin_mv = margin * (margin lt margin_mv) + margin_mv * (margin ge margin_mv)
+  let reference_offset_mv = offset * (offset gt reference_offset_mv) + reference_offset_mv * (offset le reference_offset_mv)
+  let node = v({$chain}.x{$stage}{$sep}sn)
+  let margin = (node - @m.xref.x{$stage}.xm4.{$nfet}[vdsat]) * 1e3
+  let offset = abs(node - v(xref.x{$stage}.sn)) * 1e3
+  echo "tail $stage sn margin $&margin mV, reference $&offset mV off"
+  let margin_mv = margin * (margin lt margin_mv) + margin_mv * (margin ge margin_mv)
+  let reference_offset_mv = offset * (offset gt reference_offset_mv) + reference_offset_mv * (offset le reference_offset_mv)
+end
+print reference_offset_mv
 
 * buffer sinks and offset loop tails, read directly
 let sink_p = (v(outp) - @m.xdut.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3

@@ -18,7 +18,7 @@ xbuf vdd vss senp senn outp outn vbn en la_outbuf
 cload_p outp 0 50f
 cload_n outn 0 50f
 xloop vdd vss senp senn lpp lpn gp gn fbp fbn vbn fast la_offset
-xbias vdd vss en vbn vbir bias_ok la_bias
+xbias vdd vss en vbn vbir bias_ok hold la_bias
 
 * loop break: closed at dc, differential test signal through the capacitors
 lbreak_p lpp gp 1e9

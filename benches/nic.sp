@@ -1,5 +1,6 @@
 nic stability bench
 .include $ROOT/spice/la_chain.spice
+.include $ROOT/build/benches/la_chain_ref.spice
 .include $ROOT/build/xschem/la_stage_in.spice
 .include $ROOT/build/xschem/la_stage_nic.spice
 .include $ROOT/build/xschem/la_nic.spice
@@ -11,7 +12,7 @@ vss vss 0 0
 * enable, bias and output buffers
 ven enable 0 dc {vdd} pwl(0 0 20n 0 21n {vdd})
 ren enable en 100
-xbias vdd vss en vbn vbir bias_ok la_bias
+xbias vdd vss en vbn vbir bias_ok hold la_bias
 xokload bias_ok 0 0 vdd vdd bias_ok_b sky130_fd_sc_hd__inv_1
 xbuf vdd vss outp4 outn4 outp outn vbn en la_outbuf
 coutp outp 0 50f
@@ -29,35 +30,27 @@ ctn inn 0 250f
 * capacitor bias
 xchain vdd vss inp inn outp4 outn4 fbp fbn vbn vbir la_chain
 
-* Reference chain from the leaf schematics with la_chain's instance
-* parameters. The return ratio takes both admittances from it, because the
-* extracted chain holds no la_nic to copy. Its operating point is compared
-* with the chain's below, so a parameter that drifts from la_chain shows.
+* Reference chain from the leaf schematics, written by make from
+* spice/la_chain.spice. The return ratio takes both admittances from it,
+* because the extracted chain holds no la_nic to copy. Its operating point is
+* compared with the chain's below.
 rrp vcm_ref rinp 200
 rrn vcm_ref rinn 200
 crp rinp 0 250f
 crn rinn 0 250f
 vref vcm_ref 0 {vcm}
-xrin vdd vss rinp rinn rfbp rfbn vbn la_stage_in
-xrs1 vdd vss rfbp rfbn r1p r1n vbn la_stage_nic k=0.8
-xrn1 vdd vss r1p r1n vbn la_nic k=0.8
-xrs2 vdd vss r1p r1n r2p r2n vbn la_stage_nic k=0.64
-xrn2 vdd vss r2p r2n vbn la_nic k=0.64
-xrs3 vdd vss r2p r2n r3p r3n vbn la_stage_nic k=0.512
-xrn3 vdd vss r3p r3n vbn la_nic k=0.512
-xrs4 vdd vss r3p r3n r4p r4n vbir la_stage_nic k=0.4096 rw=0.69 r1=414
-xrn4 vdd vss r4p r4n vbn la_nic k=0.4096 c=0.5 t=0.5
+xref vdd vss rinp rinn r4p r4n rfbp rfbn vbn vbir la_chain_ref
 xrbuf vdd vss r4p r4n routp routn vbn en la_outbuf
 crefp routp 0 50f
 crefn routn 0 50f
 
 * differential test current into each reference stage output
-ip1 0 r1p dc 0 ac 0
-in1 0 r1n dc 0 ac 0
-ip2 0 r2p dc 0 ac 0
-in2 0 r2n dc 0 ac 0
-ip3 0 r3p dc 0 ac 0
-in3 0 r3n dc 0 ac 0
+ip1 0 xref.outp1 dc 0 ac 0
+in1 0 xref.outn1 dc 0 ac 0
+ip2 0 xref.outp2 dc 0 ac 0
+in2 0 xref.outn2 dc 0 ac 0
+ip3 0 xref.outp3 dc 0 ac 0
+in3 0 xref.outn3 dc 0 ac 0
 ip4 0 r4p dc 0 ac 0
 in4 0 r4n dc 0 ac 0
 
@@ -75,29 +68,6 @@ vcp4 cp4 0 dc 0 ac 0
 vcn4 cn4 0 dc 0 ac 0
 xc4 vdd vss cp4 cn4 vbn la_nic k=0.4096 c=0.5 t=0.5
 
-* replicas of the nic capacitors (gate on vdd, channel on the source node),
-* their channels set to the chain's source nodes after the operating point
-.subckt cap_replica ch g w=1
-xm ch g ch 0 sky130_fd_pr__nfet_01v8 L=0.75 W={w} nf=2 ad={0.29*w/2} as={2*0.29*w/2}
-+ pd={2*(w/2 + 0.29)} ps={4*(w/2 + 0.29)}
-.ends cap_replica
-vq1p q1p 0 0
-xq1p q1p vdd cap_replica w={16*0.8}
-vq1n q1n 0 0
-xq1n q1n vdd cap_replica w={16*0.8}
-vq2p q2p 0 0
-xq2p q2p vdd cap_replica w={16*0.64}
-vq2n q2n 0 0
-xq2n q2n vdd cap_replica w={16*0.64}
-vq3p q3p 0 0
-xq3p q3p vdd cap_replica w={16*0.512}
-vq3n q3n 0 0
-xq3n q3n vdd cap_replica w={16*0.512}
-vq4p q4p 0 0
-xq4p q4p vdd cap_replica w={16*0.4096*0.5}
-vq4n q4n 0 0
-xq4n q4n vdd cap_replica w={16*0.4096*0.5}
-
 .control
 set num_threads=1
 echo "reference chain from the leaf schematics for the return ratio"
@@ -112,7 +82,7 @@ op
 * reference against the chain, stage outputs at the operating point
 let drift = abs(v(r4p) - v(outp4)) + abs(v(r4n) - v(outn4))
 foreach s 1 2 3
-  let step = abs(v(r{$s}p) - v({$chain}.outp{$s})) + abs(v(r{$s}n) - v({$chain}.outn{$s}))
+  let step = abs(v(xref.outp{$s}) - v({$chain}.outp{$s})) + abs(v(xref.outn{$s}) - v({$chain}.outn{$s}))
   if step > drift
     let drift = step
   end
@@ -121,23 +91,17 @@ let reference_drift_mv = drift * 1e3
 print reference_drift_mv
 set drift_mv = "$&reference_drift_mv"
 
-* capacitor bias over threshold, from the replicas
-foreach s 1 2 3 4
-  let node = v({$chain}.xn{$s}{$sep}sp)
-  alter vq{$s}p dc = $&node
-  let node = v({$chain}.xn{$s}{$sep}sn)
-  alter vq{$s}n dc = $&node
-end
-op
+* capacitor bias over threshold: the chain's source nodes against V_th of the
+* reference's capacitor devices
+set nfet = "msky130_fd_pr__nfet_01v8"
 let cap_margin_mv = 1e9
 foreach s 1 2 3 4
-  foreach side p n
-    let cap = (v(vdd) - v(q{$s}{$side}) - @m.xq{$s}{$side}.xm.msky130_fd_pr__nfet_01v8[vth]) * 1e3
-    echo "nic $s $side capacitor $&cap mV over threshold"
-    if cap < cap_margin_mv
-      let cap_margin_mv = cap
-    end
-  end
+  let cap = (v(vdd) - v({$chain}.xn{$s}{$sep}sp) - @m.xref.xn{$s}.xm5.{$nfet}[vth]) * 1e3
+  echo "nic $s p capacitor $&cap mV over threshold"
+  let cap_margin_mv = cap * (cap lt cap_margin_mv) + cap_margin_mv * (cap ge cap_margin_mv)
+  let cap = (v(vdd) - v({$chain}.xn{$s}{$sep}sn) - @m.xref.xn{$s}.xm6.{$nfet}[vth]) * 1e3
+  echo "nic $s n capacitor $&cap mV over threshold"
+  let cap_margin_mv = cap * (cap lt cap_margin_mv) + cap_margin_mv * (cap ge cap_margin_mv)
 end
 print cap_margin_mv
 
@@ -146,11 +110,28 @@ setplot const
 let worst = 0
 let latched = 0
 foreach s 1 2 3 4
-  let p = op1.v(r{$s}p)
-  let n = op1.v(r{$s}n)
+  if $s < 4
+    let p = op1.v(xref.outp{$s})
+    let n = op1.v(xref.outn{$s})
+  else
+    let p = op1.v(r4p)
+    let n = op1.v(r4n)
+  end
   alter vcp{$s} dc = $&p
   alter vcn{$s} dc = $&n
 end
+
+* each copy must carry its reference nic's tail current, which a k or t that
+* differs from la_chain's would change
+op
+let copy_error = 0
+foreach s 1 2 3 4
+  let error = abs(@m.xc{$s}.xm3.{$nfet}[id] / @m.xref.xn{$s}.xm3.{$nfet}[id] - 1)
+  let copy_error = error * (error gt copy_error) + copy_error * (error le copy_error)
+end
+let copy_error_pct = copy_error * 100
+print copy_error_pct
+set copy_error_pct = "$&copy_error_pct"
 
 * return ratio of each reference stage, y_rest = y_total - y_nic
 foreach s 1 2 3 4
@@ -159,7 +140,11 @@ foreach s 1 2 3 4
   alter vcp{$s} acmag = 0.5
   alter vcn{$s} acmag = -0.5
   ac dec 40 10meg 50g
-  let vd = v(r{$s}p) - v(r{$s}n)
+  if $s < 4
+    let vd = v(xref.outp{$s}) - v(xref.outn{$s})
+  else
+    let vd = v(r4p) - v(r4n)
+  end
   let ynic = (i(vcn{$s}) - i(vcp{$s})) / 2
   let ratio = mag(ynic / (0.5 / vd - ynic))
   let peak = vecmax(ratio)
@@ -193,12 +178,16 @@ foreach s 1 2 3 4
 end
 
 * the return ratio stands only while the reference matches the chain. The
-* extracted loads take the kit's fixed-width res_high_po models and sit about
-* 11 mV (both sides summed) off the schematic's, while a wrong k in the
-* reference moves a stage by tens of millivolts.
+* extracted loads take the kit's fixed-width res_high_po models and sit 7 to
+* 15 mV (both sides summed) off the schematic's, while a layout that differs
+* from la_chain moves a stage by tens of millivolts.
 if $drift_mv < 25
-  let loop_gain = const.worst
-  echo "loop_gain = $&loop_gain"
+  if $copy_error_pct < 1
+    let loop_gain = const.worst
+    echo "loop_gain = $&loop_gain"
+  else
+    echo "nic copies carry $copy_error_pct % other than the reference; no loop_gain"
+  end
 else
   echo "reference chain differs from la_chain by $drift_mv mV; no loop_gain"
 end

@@ -8,7 +8,7 @@ vcm cm 0 {vdd-0.4}
 vdata data 0 dc 0 ac 1
 xtia inp inn data 0 cm tia_model
 ven en 0 {vdd}
-xdut vdd 0 inp inn outp outn en fast bias_ok la_core
+xdut vdd 0 inp inn outp outn en fast bias_ok hold la_core
 .include $ROOT/benches/woken.spice
 cloadp outp 0 50f
 cloadn outn 0 50f

@@ -29,7 +29,7 @@ rsb sb vddb 0.5
 bcmb cmb 0 v = max(v(vddb) - 0.4, 0)
 xtia_b inpb innb data 0 cmb tia_model
 renb vddb en_b 100
-xcore_b vddb 0 inpb innb outpb outnb en_b fast_b ok_b la_core
+xcore_b vddb 0 inpb innb outpb outnb en_b fast_b ok_b hold_b la_core
 xfast_b 0 0 vddb vddb fast_b lo_b sky130_fd_sc_hd__conb_1
 xokload_b ok_b 0 0 vddb vddb okb_b sky130_fd_sc_hd__inv_1
 cok_b ok_b 0 5f
@@ -63,7 +63,7 @@ cstep tick 0 10f
 .control
 set num_threads=1
 save v(vdda) v(xdut_a.bias_ok) v(ready_a) i(vpna) i(vpia) v(xdut_a.xcore.xbias.vr)
-save v(xdut_a.xcore.xbias.vref) v(xdut_a.xcore.xbias.sx) v(xdut_a.xcore.xbias.sy) v(xdut_a.xcore.vbn) v(xdut_a.xcore.vbir) i(vrc)
+save v(xdut_a.xcore.xbias.vref) v(xdut_a.xcore.xbias.vt) v(xdut_a.xcore.xbias.sx) v(xdut_a.xcore.xbias.sy) v(xdut_a.xcore.vbn) v(xdut_a.xcore.vbir) i(vrc)
 save v(sb) v(vddb) v(ok_b) i(vpnb) i(vpib)
 tran 1n 12.2u 0 10n
 
@@ -85,6 +85,7 @@ meas tran vbir_unit avg i(vpia) from=12.1u to=12.2u
 meas tran i_rir avg i(vrc) from=12.1u to=12.2u
 meas tran v_rir avg v(xdut_a.xcore.xbias.vr) from=12.1u to=12.2u
 meas tran v_ref avg v(xdut_a.xcore.xbias.vref) from=12.1u to=12.2u
+meas tran v_t avg v(xdut_a.xcore.xbias.vt) from=12.1u to=12.2u
 
 * last time outside the 10% band, per line and case
 let late = time gt 11.2u
@@ -123,8 +124,8 @@ let kick_latch_v = v(xdut_a.xcore.xbias.sy)[last]
 let vbir_v = v(xdut_a.xcore.vbir)[last]
 let vbir_ratio = vbir_unit / i_rir
 let rir_drop_ratio = v_rir / vdd_end
-let ref_ratio = v_ref / vdd_end
-let vbir_error_pct = (vbir_unit * v_rir / (0.27 * vdd_end * i_rir) - 1) * 100
+let ref_ratio = v_ref / v_t
+let vbir_error_pct = (vbir_unit * v_rir / (v_ref * i_rir) - 1) * 100
 print vbn_unit_ua vbir_unit_ua vbir_error_pct vbir_ratio rir_drop_ratio ref_ratio vbn_v vbir_v kick_gate_v kick_latch_v
 
 * slow ramp: the first bias_ok rise against the bias current
@@ -139,29 +140,13 @@ let trip_vbir_ramp = ir_at_ok_s / ir_s
 let trip_fraction_ramp = (trip_vbn_ramp lt trip_vbir_ramp) * trip_vbn_ramp + (trip_vbn_ramp ge trip_vbir_ramp) * trip_vbir_ramp
 print trip_vbn_ramp trip_vbir_ramp trip_fraction_ramp
 
-* slow ramp on a 1 ns grid: samples above 0.6 V of supply in which ready is
-* above 0.3 of it before the bias is within 10% on both lines for good
-set in_s_value = "$&in_s"
-set ir_s_value = "$&ir_s"
-let slow_vdd = v(vdda)
-let slow_ready = v(ready_a)
-let slow_vbn = i(vpna)
-let slow_vbir = i(vpia)
-linearize slow_vdd slow_ready slow_vbn slow_vbir
-let ramp = time lt 10.6u
-let n = length(time)
-let out_s = ((abs(slow_vbn - $in_s_value) gt 0.1 * $in_s_value) + (abs(slow_vbir - $ir_s_value) gt 0.1 * $ir_s_value) gt 0) * ramp
-let t_bias_s = vecmax(time * out_s) + 1n
-let counted = (slow_vdd gt 0.6) * (slow_ready gt 0.3 * slow_vdd) * (time lt t_bias_s)
-meas tran ready_end find slow_ready at=10.59u
-meas tran vdd_ramp_end find slow_vdd at=10.59u
-let found = (t_bias_s lt 10.5u) * (ready_end gt 0.5 * vdd_ramp_end)
-if found
-  let false_ready = mean(counted) * n
-  print false_ready
-else
-  echo "false_ready = unmeasured: the bias never settles or ready never rises"
-end
-meas tran bias_vdd_s find slow_vdd at=t_bias_s
+* slow ramp record for the false-ready count
+let vdd_slow = v(vdda)
+let ready_slow = v(ready_a)
+let vbn_slow = i(vpna)
+let vbir_slow = i(vpia)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat vdd_slow ready_slow vbn_slow vbir_slow
 .endc
 .end

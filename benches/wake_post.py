@@ -27,19 +27,23 @@ def false_ready(time, vdd, ready, lines, band=0.1):
     Samples are taken every GRID from the start of the record, and counted once
     the supply is above LOGIC_SUPPLY. The bias is settled from the first sample
     after which every line stays within band of its mean over the last
-    FINAL_WINDOW. A record in which the bias never settles is an error.
+    FINAL_WINDOW. A record in which a line leaves its band within that window
+    never settles, and is an error.
     """
     grid = np.arange(time[0], time[-1], GRID)
     supply = np.interp(grid, time, vdd)
     flag = np.interp(grid, time, ready)
+    window = grid >= grid[-1] - FINAL_WINDOW
     outside = np.zeros(grid.size, dtype=bool)
     for line in lines:
         samples = np.interp(grid, time, line)
-        final = np.mean(samples[grid >= grid[-1] - FINAL_WINDOW])
+        final = np.mean(samples[window])
         if not final > 0:
             raise ValueError("a bias line carries no current")
         outside |= ~(np.abs(samples - final) <= band * final)
-    if outside[-1]:
+
+    # a line still outside its band within the averaging window has not settled
+    if np.any(outside[window]):
         raise ValueError("the bias never settles")
     if not np.any(supply > LOGIC_SUPPLY):
         raise ValueError("the supply never reaches %.1f V" % LOGIC_SUPPLY)

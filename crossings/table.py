@@ -19,9 +19,8 @@ def measured_rows(table):
         if len(cells) != 8:
             raise ValueError(f"{table}: unreadable line: {line}")
         about, limit, worst, unit, where, _, _, status = cells
-        if status.startswith("not measured"):
-            continue
-        rows.append((about, limit, worst, unit, status))
+        # a simulated row with no value is a miss: its run ended without one
+        rows.append((about, limit, worst or "no value", unit, status))
     return rows
 
 

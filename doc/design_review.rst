@@ -95,9 +95,10 @@ Second review
      - Covered by
    * - R2-1
      - Once the last stage limits, the filter sees offset only as shifted crossings, and the loop gain falls by about 20 times.
-     - open
+     - out of reach
      - See C-6 and AR-2 below.
-     - The offset_data bench, listed as offset_under_data in the pending list.
+     - Project row offset_data, missed with three recorded attempts and listed
+       in the pending list.
    * - R2-2
      - The wake row can pass when ready rises before the offset settles.
      - handled
@@ -152,12 +153,16 @@ seen in a run of this project.
      - serious
      - bias_ok has a weak keeper that holds it low at every supply, and its trip
        compares two currents that both scale with the bias (0.875 to 0.950 of
-       the final current on the enable step). ready itself still floats at
-       about 0.59·v(vdd) below about 0.95 V of supply, from the sequencer's own
-       output, and a pull-down on ready is not built yet.
-     - Project rows false_ready_fast (wake bench, 1 us ramp) and
-       false_ready_slow (startup bench, 10 us ramp), both still missed and
-       listed as pending.
+       the final current on the enable step). The sequencer's own ready
+       output floated at about 0.59·v(vdd) below about 0.95 V of supply, so a
+       weak nfet clamps ready to vss while la_bias's hold output (the inverse
+       of bias_ok) is high. The bias lines follow the supply less (pfet mirrors
+       at L = 2, vbir's servo on an nfet diode). A supply check in the
+       detector was tried and removed, because its trip followed the resistor
+       corner past 1.62 V.
+     - Project rows false_ready_fast (wake bench, 1 us ramp), met at every
+       corner, and false_ready_slow (startup bench, 10 us ramp), met at
+       ss_cold only and listed as pending; project row bias_trip_margin.
    * - C-3
      - ready was unloaded and the wake bench integrated trapezoidally at a 1 ns
        step, so ready dipped to -0.25 V at its rising edge and rang by 65 mV.
@@ -186,10 +191,16 @@ seen in a run of this project.
        at tt, the loop gain under 300 mVppd of data falls to 0.54 and a worst
        mismatch sample of 8.5 mV leaves 5.5 mV.
      - serious
-     - Not fixed yet. A first design with gain after the filter and a larger RC
-       slowed fast settle until the wake row missed at three corners (2349 ns
-       at tt), so it was not kept.
-     - Project row offset_under_data at ss_cold and ss_hot, 40 and 300 mVppd.
+     - None found. Under PRBS7 the mean of the limited output at zero input
+       offset is itself shifted by the pattern's one-bit imbalance and by
+       mismatch of the limited levels (0.03 to 45 mV referred to the input).
+       A loop that nulls the mean adds that shift as its gain grows and keeps
+       the raw offset as its gain falls. The committed loop, gain after the
+       filter, and sensing at the first NIC stage were each run, and none
+       meets the row (see the design notes).
+     - Project row offset_data at ss_cold and ss_hot, 40 and 300 mVppd, 20
+       samples: 14.0 and 15.5 mV worst with the committed loop, listed in the
+       pending list with its three attempts.
 
 
 Review of the plan's amendments
@@ -210,23 +221,25 @@ Review of the plan's amendments
      - serious
      - The row judges ready, not bias_ok. A keeper sets bias_ok's default and
        the trip compares two currents that both scale with the bias.
-     - The startup bench's ``trip_fraction`` and the false-ready rows, which
-       still miss (see C-2).
+     - The startup bench's ``trip_fraction``, the false-ready rows (see C-2)
+       and bias_trip_margin, which holds the supply at which bias_ok rises
+       50 mV under 1.62 V in every mismatch sample.
    * - AR-2
      - At 300 mVppd the loop gain under data falls to 0.54 and a worst sample
        of 8.5 mV leaves 5.5 mV.
      - serious
-     - Gain after the filter with a larger RC, tried and not kept (see C-6).
-     - The offset_data bench. Its row is not yet held in CI and is listed as
-       offset_under_data in the pending list.
+     - Gain after the filter with a larger RC and an earlier sensing node were
+       both run and not kept (see C-6).
+     - Project row offset_data, still missed and listed as pending.
    * - AR-3
      - Benches that read device parameters inside the chain fail once the
        chain is extracted, flat and renumbered.
      - serious
      - Every probed inner net is labelled in la_chain's top cell, and the
-       headroom and nic benches take V_DSAT and V_th from replica kit devices
-       held at the extracted node voltages. The NIC return ratio takes both
-       admittances from one reference chain built from the leaf schematics.
+       headroom and nic benches take V_DSAT and V_th from the devices of a
+       reference chain that make writes from spice/la_chain.spice, next to the
+       extracted node voltages (see B-3). The NIC return ratio takes both
+       admittances from that reference chain.
      - The headroom, nic_loop_gain, nic_latch and nic_cap_bias rows on the
        extracted chain at every corner.
    * - AR-4
@@ -242,4 +255,51 @@ Review of the plan's amendments
      - moderate
      - The startup bench runs the whole circuit on a 10 us ramp with the real
        loads.
-     - Project row false_ready_slow, still missed and listed as pending.
+     - Project row false_ready_slow, met at ss_cold and missed at tt, ss_hot
+       and ff_cold (listed as pending).
+
+
+Review of the benches
+---------------------
+
+The benches that judge the project rows were read again after the chain was
+drawn. Each finding is a way in which a bench could pass a circuit that it
+should fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B-1
+     - The false-ready count was written twice, in Python for the wake bench
+       and in ngspice's control language for the startup bench, so the two
+       rows could count by different rules.
+     - moderate
+     - Both benches write their ramp waveform and count it with the one
+       function in the wake bench's post script.
+     - Project rows false_ready_fast and false_ready_slow.
+   * - B-2
+     - The false-ready count had no tests of its own, and a bias line that was
+       still moving at the end of the record counted as settled if its last
+       sample fell inside the band.
+     - moderate
+     - A line must stay inside its band for the whole averaging window at the
+       end of the record, or the count fails.
+     - tests/test_false_ready.py: a known count on a 1 ns grid, ready before
+       the bias, two lines in both orders, and a moving line, a dead line and
+       a supply that never rises, which must fail.
+   * - B-3
+     - The headroom bench typed in the chain's tail sizes for its replica
+       devices, and the nic bench typed in its reference chain, NIC copies and
+       capacitor replicas, the same stale-copy hazard as C-4.
+     - moderate
+     - make writes a reference chain from spice/la_chain.spice, and both benches
+       read V_DSAT and V_th from its devices next to the extracted chain's
+       node voltages. Each NIC copy must carry its reference NIC's tail current
+       within 1%, or no loop gain is printed.
+     - Project rows headroom and nic_cap_bias, and the nic_loop_gain row.

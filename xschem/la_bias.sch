@@ -38,9 +38,9 @@ C {devices/lab_pin.sym} 260 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {constant-gm core} 0 260 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 340 0 0 {name=MP1
-W=10
-L=1
-nf=2
+W=20
+L=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -52,11 +52,11 @@ C {devices/lab_pin.sym} 20 340 0 0 {name=l9 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 60 310 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 60 370 0 1 {name=l11 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 60 340 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {core mirror 50 uA} 80 360 0 0 0.2 0.2 {}
+T {L=2 against supply slope} 80 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 340 0 0 {name=MP2
-W=10
-L=1
-nf=2
+W=20
+L=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -143,8 +143,8 @@ C {devices/lab_pin.sym} 1260 370 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1260 340 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {start-up} 0 600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 680 0 0 {name=MSU
-W=0.42
-L=1
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -159,8 +159,8 @@ C {devices/lab_pin.sym} 60 710 0 1 {name=l38 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 60 680 0 1 {name=l39 sig_type=std_logic lab=vss}
 T {kick into the core} 80 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 680 0 0 {name=MSE
-W=0.42
-L=1
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -205,8 +205,8 @@ C {devices/lab_pin.sym} 660 650 0 1 {name=l49 sig_type=std_logic lab=sx}
 C {devices/lab_pin.sym} 660 710 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 680 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 680 0 0 {name=MSYP
-W=2
-L=1
+W=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -259,9 +259,9 @@ C {devices/lab_pin.sym} 40 830 0 1 {name=l66 sig_type=std_logic lab=sy}
 C {devices/lab_pin.sym} 40 890 0 1 {name=l67 sig_type=std_logic lab=vss}
 T {vbn line} 0 1120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 1200 0 0 {name=MP3
-W=40
-L=1
-nf=8
+W=78
+L=2
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 20 1200 0 0 {name=l68 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 60 1170 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 60 1230 0 1 {name=l70 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 60 1200 0 1 {name=l71 sig_type=std_logic lab=vdd}
-T {four units 200 uA} 80 1220 0 0 0.2 0.2 {}
+T {four units} 80 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 1200 0 0 {name=MN3
 W=8
 L=0.5
@@ -312,10 +312,10 @@ L=5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 40 1510 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 40 1510 0 1 {name=l80 sig_type=std_logic lab=vt}
 C {devices/lab_pin.sym} 40 1570 0 1 {name=l81 sig_type=std_logic lab=dv1}
 C {devices/lab_pin.sym} 20 1540 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {19 of 26 equal segments} 80 1560 0 0 0.2 0.2 {}
+T {vref 12 of 26 segments up} 80 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 240 1540 0 0 {name=RD2
 W=0.35
 L=5
@@ -431,7 +431,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1040 1690 0 1 {name=l119 sig_type=std_logic lab=dv13}
-C {devices/lab_pin.sym} 1040 1750 0 1 {name=l120 sig_type=std_logic lab=dv14}
+C {devices/lab_pin.sym} 1040 1750 0 1 {name=l120 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1020 1720 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1240 1720 0 0 {name=RD15
 W=0.35
@@ -439,7 +439,7 @@ L=5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1240 1690 0 1 {name=l122 sig_type=std_logic lab=dv14}
+C {devices/lab_pin.sym} 1240 1690 0 1 {name=l122 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1240 1750 0 1 {name=l123 sig_type=std_logic lab=dv15}
 C {devices/lab_pin.sym} 1220 1720 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1440 1720 0 0 {name=RD16
@@ -476,7 +476,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 440 1870 0 1 {name=l134 sig_type=std_logic lab=dv18}
-C {devices/lab_pin.sym} 440 1930 0 1 {name=l135 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 440 1930 0 1 {name=l135 sig_type=std_logic lab=dv19}
 C {devices/lab_pin.sym} 420 1900 0 0 {name=l136 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 640 1900 0 0 {name=RD20
 W=0.35
@@ -484,10 +484,10 @@ L=5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 640 1870 0 1 {name=l137 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 640 1870 0 1 {name=l137 sig_type=std_logic lab=dv19}
 C {devices/lab_pin.sym} 640 1930 0 1 {name=l138 sig_type=std_logic lab=dw1}
 C {devices/lab_pin.sym} 620 1900 0 0 {name=l139 sig_type=std_logic lab=vss}
-T {7 of 26, ratio 0.269} 680 1920 0 0 0.2 0.2 {}
+T {tap ratio 0.46} 680 1920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 1900 0 0 {name=RD21
 W=0.35
 L=5
@@ -558,8 +558,8 @@ C {devices/lab_pin.sym} 460 2050 0 1 {name=l159 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 460 2110 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 2080 0 1 {name=l161 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 2080 0 0 {name=MT
-W=4
-L=1
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -616,7 +616,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2080 0 0 {name=l174 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 1260 2050 0 1 {name=l175 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 1260 2110 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 2110 0 1 {name=l176 sig_type=std_logic lab=nls}
 C {devices/lab_pin.sym} 1260 2080 0 1 {name=l177 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 2080 0 0 {name=MLB
 W=2
@@ -631,8 +631,24 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 2080 0 0 {name=l178 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 1460 2050 0 1 {name=l179 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 1460 2110 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1460 2110 0 1 {name=l180 sig_type=std_logic lab=nls}
 C {devices/lab_pin.sym} 1460 2080 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 2080 0 0 {name=MLS
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2080 0 0 {name=l951 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1660 2050 0 1 {name=l952 sig_type=std_logic lab=nls}
+C {devices/lab_pin.sym} 1660 2110 0 1 {name=l953 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 2080 0 1 {name=l954 sig_type=std_logic lab=vss}
+T {opens the loads' path from vg when disabled} 1680 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 2260 0 0 {name=MPP
 W=20
 L=2
@@ -660,7 +676,7 @@ C {devices/lab_pin.sym} 240 2290 0 1 {name=l187 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 2260 0 0 {name=l188 sig_type=std_logic lab=vss}
 T {R_ir, about 10 kOhm} 280 2280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 2260 0 0 {name=MPQ
-W=42
+W=41
 L=2
 nf=8
 mult=1
@@ -726,9 +742,9 @@ C {devices/lab_pin.sym} 1240 2290 0 1 {name=l206 sig_type=std_logic lab=vg}
 T {loop compensation} 1280 2280 0 0 0.2 0.2 {}
 T {bias_ok detector} 0 2520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 2600 0 0 {name=MDP1
-W=8.6
-L=1
-nf=2
+W=17.2
+L=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -857,8 +873,8 @@ C {devices/lab_pin.sym} 40 2750 0 1 {name=l333 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 40 2810 0 1 {name=l334 sig_type=std_logic lab=zn}
 T {zn follows a fast ramp} 80 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 2780 0 0 {name=MDP2
-W=2.3
-L=1
+W=4.6
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -977,7 +993,7 @@ C {devices/lab_pin.sym} 20 2960 0 0 {name=l363 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 60 2930 0 1 {name=l364 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 60 2990 0 1 {name=l365 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 60 2960 0 1 {name=l366 sig_type=std_logic lab=vdd}
-T {nor of both} 80 2980 0 0 0.2 0.2 {}
+T {nor of three} 80 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 2960 0 0 {name=MOP2
 W=1
 L=0.15
@@ -1024,6 +1040,86 @@ C {devices/lab_pin.sym} 620 2960 0 0 {name=l375 sig_type=std_logic lab=zrb}
 C {devices/lab_pin.sym} 660 2930 0 1 {name=l376 sig_type=std_logic lab=bias_ok}
 C {devices/lab_pin.sym} 660 2990 0 1 {name=l377 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 2960 0 1 {name=l378 sig_type=std_logic lab=vss}
+T {hold for the ready clamp} 0 3300 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 3380 0 0 {name=MHP
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 3380 0 0 {name=l379 sig_type=std_logic lab=bias_ok}
+C {devices/lab_pin.sym} 60 3350 0 1 {name=l380 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 60 3410 0 1 {name=l381 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 60 3380 0 1 {name=l382 sig_type=std_logic lab=vdd}
+T {high from 0.5 V of supply} 80 3400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 3380 0 0 {name=MHN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 3380 0 0 {name=l383 sig_type=std_logic lab=bias_ok}
+C {devices/lab_pin.sym} 260 3350 0 1 {name=l384 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 260 3410 0 1 {name=l385 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 3380 0 1 {name=l386 sig_type=std_logic lab=vss}
+T {vbir reference} 0 3900 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 3980 0 0 {name=MPR
+W=20
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 3980 0 0 {name=l403 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 60 3950 0 1 {name=l404 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 60 4010 0 1 {name=l405 sig_type=std_logic lab=vt}
+C {devices/lab_pin.sym} 60 3980 0 1 {name=l406 sig_type=std_logic lab=vdd}
+T {one core unit} 80 4000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 3980 0 0 {name=MNR
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 3980 0 0 {name=l407 sig_type=std_logic lab=vt}
+C {devices/lab_pin.sym} 260 3950 0 1 {name=l408 sig_type=std_logic lab=vt}
+C {devices/lab_pin.sym} 260 4010 0 1 {name=l409 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 3980 0 1 {name=l410 sig_type=std_logic lab=vss}
+T {vt tracks the pair threshold} 280 4000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 3980 0 0 {name=MNDR
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 3980 0 0 {name=l411 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 460 3950 0 1 {name=l412 sig_type=std_logic lab=vt}
+C {devices/lab_pin.sym} 460 4010 0 1 {name=l413 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 3980 0 1 {name=l414 sig_type=std_logic lab=vss}
 T {wire loads} 0 3040 0 0 0.4 0.4 {}
 C {devices/parax_cap.sym} 40 3120 0 0 {name=CW1 gnd=vss value=100f m=1}
 C {devices/lab_pin.sym} 40 3110 0 1 {name=l271 sig_type=std_logic lab=vbn}
@@ -1035,3 +1131,4 @@ C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=en}
 C {devices/opin.sym} -300 120 0 0 {name=p4 lab=vbn}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=vbir}
 C {devices/opin.sym} -300 200 0 0 {name=p6 lab=bias_ok}
+C {devices/opin.sym} -300 240 0 0 {name=p7 lab=hold}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 70 100 70 {}
-L 4 -100 -10 -100 70 {}
-L 4 100 -10 100 70 {}
+L 4 -100 90 100 90 {}
+L 4 -100 -10 -100 90 {}
+L 4 100 -10 100 90 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=vdd dir=inout}
 L 4 -120 10 -100 10 {}
 T {vdd} -95 6 0 0 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {vbir} 95 26 0 1 0.2 0.2 {}
 B 5 117.5 47.5 122.5 52.5 {name=bias_ok dir=out}
 L 4 100 50 120 50 {}
 T {bias_ok} 95 46 0 1 0.2 0.2 {}
-T {@symname} -40 85 0 0 0.25 0.25 {}
+B 5 117.5 67.5 122.5 72.5 {name=hold dir=out}
+L 4 100 70 120 70 {}
+T {hold} 95 66 0 1 0.2 0.2 {}
+T {@symname} -40 105 0 0 0.25 0.25 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}

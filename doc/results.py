@@ -1,0 +1,104 @@
+"""Writes the README's results table from a sign-off run's spec/values.csv.
+
+usage: python3 doc/results.py RUN_FOLDER README.md "what made the run"
+
+The table goes between the two results markers of the README. Every row of
+the configuration is listed at every corner, with the worst mismatch sample
+where a row has samples, and a row with no value says so.
+"""
+
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "nic_la.toml"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+BEGIN = "<!-- results: written by doc/results.py -->"
+END = "<!-- end of results -->"
+
+
+def rows(config):
+    """Every [[spec]] of the configuration and its includes, in order."""
+    data = tomllib.loads(config.read_text())
+    found = []
+    for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        found += rows(ROOT / include)
+    return found + data.get("spec", [])
+
+
+def limit(spec):
+    parts = []
+    if "min" in spec:
+        parts.append("≥ %g" % spec["min"])
+    if "max" in spec:
+        parts.append("≤ %g" % spec["max"])
+    return " ".join(parts) + (" %s" % spec["unit"] if spec.get("unit") else "")
+
+
+def worse(spec, a, b):
+    if a is None:
+        return b
+    return max(a, b) if "max" in spec else min(a, b)
+
+
+def read_values(folder):
+    """(row, condition, corner) to the list of values, one per mismatch sample."""
+    values = {}
+    with open(Path(folder) / "spec" / "values.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            where = record["where"].split(" ")
+            condition = " ".join(part for part in where[1:] if "=" in part)
+            key = (record["row"], condition, where[0])
+            values.setdefault(key, []).append(float(record["value"]))
+    return values
+
+
+def table(folder):
+    values = read_values(folder)
+    lines = ["| Row | Condition | Limit | " + " | ".join(CORNERS) + " | Met |",
+             "|---|---|---|" + "---|" * (len(CORNERS) + 1)]
+    for spec in rows(CONFIG):
+        name = spec["name"]
+        conditions = sorted({key[1] for key in values if key[0] == name}) or [""]
+        for condition in conditions:
+            cells = []
+            met = True
+            for corner in CORNERS:
+                figures = values.get((name, condition, corner), [])
+                figure = None
+                for value in figures:
+                    figure = worse(spec, figure, value)
+                    met = met and spec.get("min", value) <= value <= spec.get("max", value)
+                if len(figures) > 1:
+                    cells.append("%.4g (worst of %d samples)" % (figure, len(figures)))
+                else:
+                    cells.append("%.4g" % figure if figures else "")
+            if not any(cells):
+                cells = ["not measured"] + [""] * (len(CORNERS) - 1)
+                met = False
+            cells.append("yes" if met else "no")
+            note = " (stretch)" if spec.get("stretch") else ""
+            lines.append("| %s%s | %s | %s | %s |" % (name, note, condition, limit(spec), " | ".join(cells)))
+    return "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) != 4:
+        print(__doc__)
+        return 2
+    folder, readme, source = sys.argv[1:]
+    text = Path(readme).read_text()
+    if BEGIN not in text or END not in text:
+        print("%s has no results markers" % readme)
+        return 1
+    body = "%s\n\n%s\n\n%s\n" % (BEGIN, source, table(folder))
+    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
+    Path(readme).write_text(pattern.sub(lambda _: body + END, text))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -17,19 +17,16 @@ The NIC chain (the input stage, the four NIC stages and their NICs) is drawn as 
 
 ## Results
 
-The per-corner figures of this version are written by `make signoff` to `build/signoff/nic_la/spec/table.md`, and CI prints them. The table that stood here was made on the schematic chain and no longer describes the circuit, so it was withdrawn. It will come back from a CI run once the open rows below are closed.
+Every figure below is simulated with the NIC chain extracted from its layout (capacitance only) and with the buffer, the offset loop, the bias and the sequencer from their schematics. The operating-point benches (ac, ac_cm, offset, offset_data, noise, headroom) instantiate the analog core, `la_core`, with the sequencer's fast output held low by a kit tie cell, as the woken sequencer holds it. The transient benches (link, link_cm, wake, power, startup) run the whole macro with the sequencer's transistors, with ready and bias_ok loaded by kit inverters and gear integration. Where a row has mismatch samples, its worst sample is shown. Rows that are not met or not built are listed in `signoff/pending`, which CI prints. The rows of the Python model and the sequencer's own bench and flow are not built yet.
 
-`signoff run signoff/la_chain.toml` passed (SIGNOFF PASS) with the chain alone at 2.53 to 3.30 GHz extracted. A whole `signoff run signoff/nic_la.toml` in the working tree with the extracted chain, before the offset loop was returned to its earlier design, met gain (38.9 dB worst), bandwidth (2.26 GHz worst, ss_hot), jitter, swing, function, offset, power, nic, loop, startup, headroom and the common-mode rows at every corner, and took 27 minutes with other simulations running beside it. Rows not met or not built are listed in `signoff/pending`, which CI prints. The most important open items are:
+<!-- results: written by doc/results.py -->
+<!-- end of results -->
 
-- ready during a supply ramp (false_ready_fast and false_ready_slow), where the sequencer's output floats at about 0.59·v(vdd) at low supply and the bias lines follow the supply.
-- The offset loop under data (offset_under_data). A first design with gain after the filter met the loop's margin but slowed fast settle past the wake row, so it was not kept.
-- The crossings table (`make crossings`, doc/crossings.md), which was not run on this circuit.
-
-The operating-point benches (ac, ac_cm, offset, noise, headroom) instantiate the analog core, `la_core`, with the sequencer's fast output held low by a kit tie cell, as the woken sequencer holds it. The transient benches (link, link_cm, wake, power, startup) run the whole macro with the sequencer's transistors, with ready and bias_ok loaded by kit inverters and gear integration.
+The crossings of process, supply, temperature and passives that CI leaves out are in doc/crossings.md (`make crossings`).
 
 ## Set-up
 
     make signoff
     make test
 
-The first builds the netlists and the sequencer and runs `signoff run` on each configuration in `signoff/`. The second runs the eye and settling measurement tests. The project needs `signoff`, ngspice, xschem and Yosys on the path, with the SKY130 kit under `$PDK_ROOT`. Only SIGNOFF PASS is signed off.
+The first builds the netlists, the sequencer and the chain's layout and runs `signoff run` on each configuration in `signoff/`. The second runs the tests of the eye, settling and false-ready measurements. The project needs `signoff`, ngspice, xschem, Magic and Yosys on the path, with the SKY130 kit under `$PDK_ROOT`. Only SIGNOFF PASS is signed off.

@@ -56,16 +56,57 @@ A stack of three long nfets as a keeper on the servo check's node made the trans
 
 ## ready at low supply
 
-With bias_ok held at 0 V, the sequencer's ready output still sits at about 0.59·vdd on a supply ramp until its gates conduct (0.95 V at ss_cold, 0.7 V at tt on the 1 us ramp). The output follows a capacitive divider from the supply, so every sample that the wake bench's false-ready count flags lies between 0.60 and 0.95 V of supply. A weak nfet from ready to vss, gated by the detector's node that sits near vdd until vbn is up, gave a count of 0 at tt, ss_cold and ff_cold with a stand-in gate. It needs a new la_bias port and is not built yet, so the false_ready_fast row stays pending.
+With bias_ok held at 0 V, the sequencer's ready output still sat at about 0.59·vdd on a supply ramp until its gates conducted (0.95 V at ss_cold, 0.7 V at tt on the 1 us ramp). The output follows a capacitive divider from the supply, so every sample that the wake bench's false-ready count flagged lay between 0.60 and 0.95 V of supply. la_bias now has a hold output, the inverse of bias_ok, which is high from about 0.5 V of supply, and a weak nfet_01v8_lvt (0.42/1) in nic_la pulls ready to vss while hold is high. It is off once bias_ok is high, so it never meets a driven-high ready. The wake bench counts no false-ready sample at any of the four corners (`signoff sim signoff/nic_la.toml wake`).
 
 ## Bias lines that follow the supply
 
-vbir is proportional to the supply by design (I·R of 0.27·vdd), and the constant-gm current itself rises from 0.61 of its final value at 1.2 V to 0.93 at 1.62 V at tt. On the 10 us ramp both lines reach 10% of their final values only from about 1.56 V at tt and 1.69 to 1.8 V at ff_cold, while at ss_hot the detector must trip below 1.62 V. No trip fixed against the bias current can wait for the first and still fire at the second, so the false_ready_slow row stays pending until the constant-gm line is made flat against supply or the detector also checks the supply.
+vbir was proportional to the supply by design (I·R of 0.27·vdd), and the constant-gm current rose from 0.61 of its final value at 1.2 V to 0.93 at 1.62 V at tt, because the core's pfet mirrors at L = 1 ran near the edge of saturation below about 1.6 V. On the 10 us ramp both lines reached 10% of their final values only from about 1.56 V at tt and 1.69 to 1.8 V at ff_cold, while at ss_hot the detector must trip below 1.62 V. The pfet mirrors are now at L = 2 with the same W/L, and the vbir servo reads a fraction of an nfet diode's voltage instead of the supply. A supply check in the detector was tried as well and removed (see "Supply check against the resistor corner").
+
+The attempts at the 10 us ramp, in order:
+
+| Attempt | Result |
+|---|---|
+| pfet cascodes on the core mirrors, nfet cascode on MN2 | vbn 0.80 of final at 1.4 V at tt, worse, because the first pfet mirror left saturation at 0.45 V of overdrive |
+| lvt core nfets | vbn current fell to 41 uA at tt and 22 uA at ss_cold, rejected |
+| pfets four times wider, then L = 2 or 4 with the MN2 cascode | lines within 10% from 1.33 to 1.47 V (la_bias alone), too close to the trip |
+| supply checks: nfet on the core's pfet gate, mirror replica, pfet diode | trips spread 1.57 to 1.72 V over the corners |
+| degenerated lvt nfet on vdd/2, with L = 2 and the cascode in the whole circuit | no start-up at ss_cold, 489 to 736 ns elsewhere (see the next note) |
+| the same check without the cascode, trip 1.58 V at ss_hot | false_ready_slow met at all four corners, but 10 mV of supply margin in the worst ss_hot mismatch sample |
+| the same check four times larger, trip 1.49 V at ss_hot | 563 samples at ff_cold, and at ss with resistors low the check tripped above 1.62 V (see "Supply check against the resistor corner") |
+| L = 2 mirrors and the diode-referenced vbir, no supply check (kept) | 972 samples at tt, 587 at ss_hot, 582 at ff_cold and 0 at ss_cold (`signoff sim signoff/nic_la.toml startup` at the four corners); bias_ok rises at 0.98 to 1.16 V of supply (bias_trip, tt and ff_cold, 20 samples) |
+
+## Cascode in the constant-gm core stopped start-up
+
+An nfet cascode on the core's MN2, biased from a diode, left the core dead after the enable step at ss_cold in the startup bench, and with the larger gate load of the L = 2 mirrors it slowed start-up to 489 to 736 ns at tt and ss_hot. The cascode was removed and the start-up kick devices were widened to 2/0.5, which gives 129 to 267 ns.
+
+## Servo leak with enable low
+
+After vbir's servo took its reference from an nfet diode, the power bench read 47 to 114 uA with enable low. The power-down pfet pulls the servo output vg to vdd, and with the diode off the reference input sat at 0 V, so the servo pair conducted backwards from vg through its off tail into the diode-connected load. The loads' sources now go to vss through an nfet switched by en, and la_bias alone draws 0.07 to 2.3 nA with enable low (tt, ss_hot, ff_cold).
+
+## Supply check against the resistor corner
+
+A supply check was added to the bias detector to hold bias_ok low until the supply was high enough for the bias lines to have settled at ff_cold: an lvt nfet with its gate on vdd/2, degenerated by a res_high_po that carried a fraction of the constant-gm current. Set to meet false_ready_slow at ff_cold (dc trip 1.58 V at ss_hot), twenty mismatch samples at ss_hot tripped between 1.50 and 1.66 V. With the devices four times larger in area and the trip lowered to 1.49 V at ss_hot, the samples spanned 1.41 to 1.56 V. The crossings then showed the flaw. The constant-gm current scales as 1/R², so the I·R term scales as 1/R, and at ss with resistors and capacitors low, 85 C and 1.62 V the check tripped at 1.69 to 1.87 V. bias_ok never rose there and the wake bench found no ready (`make crossings`, ss_rc_low). The check was removed, and the project row bias_trip_margin now holds the supply at which bias_ok rises at least 50 mV under 1.62 V in every mismatch sample. A check that can serve here needs a reference that follows neither the resistors nor the process, which la_bias does not have.
 
 ## Return-ratio reference against the extracted chain
 
 The nic bench takes the NIC return ratio from a reference chain built from the leaf schematics and compares its stage outputs with the chain under test, so that a parameter that drifts between them shows. Against the extracted chain the outputs differ by 10.8 to 14.4 mV (both sides summed), because Magic extracts the loads as the kit's fixed-width res_high_po models. The guard was 1 mV and voided the figure, and it is now 25 mV, still well under the tens of millivolts that a wrong k moves a stage.
 
+## Typed-in copies of the chain's sizes
+
+The headroom bench held replica tails typed in as 48·k and 10·k·t, and the nic bench held its reference chain, its NIC copies and its capacitor replicas typed in the same way. Like the startup bench's old tail copy, these go stale at the first resize with no run failing. make now writes the reference chain, la_chain_ref, from spice/la_chain.spice itself. The headroom bench reads V_DSAT from the reference's tail devices against the extracted chain's node voltages (64.3 mV at ss_hot against 63.1 mV with the replicas held at the exact V_DS), the nic bench reads the capacitors' V_th from it, and each NIC copy of the nic bench must carry its reference NIC's tail current within 1% or no loop gain is printed (`signoff sim signoff/nic_la.toml nic headroom` at tt, ss_hot and ff_cold).
+
 ## Gain after the offset filter slowed fast settle
 
 Gain was added after the offset loop's filter, with the RC grown by the same factor, to keep the loop gain high under limiting data. The loop bench gave a loop gain of 2770 and 68 deg of margin at ff_cold, but the wake row missed at tt, ss_hot and ff_cold (2349 ns at tt) and ready rose before the output offset settled, in a whole `signoff run signoff/nic_la.toml` with the extracted chain. The offset loop was returned to its earlier design, which meets the wake row (440 to 540 ns, `signoff sim signoff/nic_la.toml wake` at the four corners), and the offset under data stays open.
+
+## Offset under data counted the raw offset twice
+
+The offset_data bench measured the sensed mean under data against the idle mean with the loop's gates held at their closed-loop values. That idle mean still holds the closed-loop residual times the idle slope, so dividing by the data slope counted about raw/(1 + t_data) a second time. The data mean is now referred to zero input offset by taking out the idle mean divided by the slope reduction first.
+
+## Raw-offset sweep under mismatch
+
+The bench's open-loop dc sweep of the input offset (401 points) needed gmin stepping at every point and took 104 s of a 127 s run at ss_cold, too long for twenty mismatch samples at two corners and two inputs in CI. The raw offset is now found by Newton steps from the linear estimate that the closed-loop gate difference gives, and a run that finds no null stops with an error. The idle slope comes from a three-point dc sweep and the data windows from one 111 ns transient, about 35 s a run at ss_cold.
+
+## The offset loop cannot null the offset under limiting data
+
+Under PRBS7 the mean of the limited output at zero input offset is not zero. The pattern has 64 ones to 63 zeros, and the limited levels of a mismatch sample differ. Referred to the input through the data slope this is 0.03 to 5.7 mV at 40 mVppd and 1 to 45 mV at 300 mVppd over the twenty samples at ss_cold and ss_hot. A loop that nulls the sensed mean adds that shift in full as its gain grows and keeps the raw offset as its gain falls, so the worst sample can never be better than the smaller of the two. With the committed loop the worst sample leaves 5.6 and 14.0 mV at ss_cold and 5.2 and 15.5 mV at ss_hot (40 and 300 mVppd, `signoff sim signoff/nic_la.toml offset_data --samples 20`). Rescaling each sample's loop gain over these figures gives no better than 5.0 and 8.8 mV, and gain after the filter gave 4.6 mV at ss_cold and 40 mVppd. Even a linear sensing node keeps 1.18 mV of imbalance shift at 300 mVppd. The row stays open.
