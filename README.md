@@ -20,6 +20,49 @@ The NIC chain (the input stage, the four NIC stages and their NICs) is drawn as 
 Every figure below is simulated with the NIC chain extracted from its layout (capacitance only) and with the buffer, the offset loop, the bias and the sequencer from their schematics. The operating-point benches (ac, ac_cm, offset, offset_data, noise, headroom) instantiate the analog core, `la_core`, with the sequencer's fast output held low by a kit tie cell, as the woken sequencer holds it. The transient benches (link, link_cm, wake, power, startup) run the whole macro with the sequencer's transistors, with ready and bias_ok loaded by kit inverters and gear integration. Where a row has mismatch samples, its worst sample is shown. Rows that are not met or not built are listed in `signoff/pending`, which CI prints. The rows of the Python model and the sequencer's own bench and flow are not built yet.
 
 <!-- results: written by doc/results.py -->
+
+From the clean-clone CI run of commit 9a5611d (`.ci/run` with an empty HOME on 8 cores, exit 0, 2125 s, over the 30-minute aim; nic_la ended SIGNOFF OPEN with 24 of 31 spec items passed and every failure under a pending row, la_chain SIGNOFF PASS, both planted faults caught, 38 tests passed). The next commit changed only the bias_trip bench's sweep start, a row's reason and these documents.
+
+| Row | Condition | Limit | tt | ss_cold | ss_hot | ff_cold | Met |
+|---|---|---|---|---|---|---|---|
+| gain |  | ≥ 28 dB | 39.04 | 38.39 | 39.08 | 39.51 | yes |
+| bandwidth |  | ≥ 1.6 GHz | 2.698 | 2.374 | 2.328 | 2.952 | yes |
+| bandwidth_stretch (stretch) |  | ≥ 2.2 GHz | 2.698 | 2.374 | 2.328 | 2.952 | yes |
+| noise_stretch (stretch) |  | ≤ 200 uV | 242.7 | 211.7 | 291.2 | 199.1 | no |
+| jitter_40 | vin=0.04 | ≤ 30 ps | 1.192 | 2.724 | 2.753 | 1.061 | yes |
+| jitter_300 | vin=0.3 | ≤ 30 ps | 3.662 | 6.212 | 6.686 | 1.647 | yes |
+| swing_40 | vin=0.04 | ≥ 600 mV | 952.8 | 811.1 | 903.1 | 972 | yes |
+| swing_300 | vin=0.3 | ≥ 600 mV | 951.7 | 809.8 | 901.6 | 971.1 | yes |
+| function_typical | vin=0.04 | ≤ 0 | 0 |  |  |  | yes |
+| function_typical | vin=0.3 | ≤ 0 | 0 |  |  |  | yes |
+| function | vin=0.04 | ≤ 0 | 0 | 0 | 0 | 0 | yes |
+| function | vin=0.3 | ≤ 0 | 0 | 0 | 0 | 0 | yes |
+| offset |  | ≤ 1.5 mV |  | 0.2177 (worst of 20 samples) | 0.1555 (worst of 20 samples) |  | yes |
+| wake |  | ≤ 1000 ns | 520.3 | 660.4 | 580.4 | 500.2 | yes |
+| power_active |  | ≤ 50 mW | 13.02 |  |  |  | yes |
+| power_down |  | ≤ 2 uA | 0.007451 |  |  |  | yes |
+| nic_loop_gain |  | ≤ 1 | 0.5885 | 0.5887 | 0.5916 | 0.573 | yes |
+| nic_latch |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
+| offset_loop_margin |  | ≥ 45 deg | 88.88 | 89.28 | 88.65 | 88.99 | yes |
+| bias_startup |  | ≤ 300 ns | 161.5 | 263.8 | 202.8 | 127.9 | yes |
+| model_jitter |  | ≤ 5 ps | not measured |  |  |  | no |
+| sequencer_bench |  | ≤ 0 | not measured |  |  |  | no |
+| sequencer_slack_slow |  | ≥ 0 ns | not measured |  |  |  | no |
+| sequencer_slack_fast |  | ≥ 0 ns | not measured |  |  |  | no |
+| sequencer_route |  | ≤ 0 | not measured |  |  |  | no |
+| wake_order |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
+| gain_cm | cm_shift=-0.1 | ≥ 28 dB | 39 | 38.3 | 38.94 | 39.46 | yes |
+| gain_cm | cm_shift=0.1 | ≥ 28 dB | 39.07 | 38.46 | 39.15 | 39.55 | yes |
+| bandwidth_cm | cm_shift=-0.1 | ≥ 1.6 GHz | 2.698 | 2.374 | 2.327 | 2.953 | yes |
+| bandwidth_cm | cm_shift=0.1 | ≥ 1.6 GHz | 2.698 | 2.374 | 2.328 | 2.951 | yes |
+| function_cm | cm_shift=-0.1 vin=0.04 | ≤ 0 |  | 0 |  |  | yes |
+| headroom |  | ≥ 50 mV | 300.7 | 233.1 | 60.51 | 564.4 | yes |
+| nic_cap_bias |  | ≥ 150 mV | 245.3 | 221 | 306.6 | 167.3 | yes |
+| offset_data | vin=0.04 | ≤ 1.5 mV |  | 5.664 (worst of 20 samples) | 5.269 (worst of 20 samples) |  | no |
+| offset_data | vin=0.3 | ≤ 1.5 mV |  | 13.87 (worst of 20 samples) | 15.5 (worst of 20 samples) |  | no |
+| false_ready_fast |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
+| bias_trip_margin |  | ≥ 50 mV | 463 (worst of 20 samples) | 503 (worst of 20 samples) | 427 (worst of 20 samples) | 531 (worst of 20 samples) | yes |
+| false_ready_slow |  | ≤ 0 | 972 | 0 | 587 | 582 | no |
 <!-- end of results -->
 
 The crossings of process, supply, temperature and passives that CI leaves out are in doc/crossings.md (`make crossings`).
