@@ -68,8 +68,10 @@ them.
      - serious
      - Every register is reset while en or bias_ok is low, and bias_ok comes
        from a detector in la_bias.
-     - The wake bench's supply-ramp case. The sequencer's own bench with a start
-       from unknown registers is not built yet and is listed as pending.
+     - The wake bench's supply-ramp case, and the sequencer bench's reset
+       test, which starts the RTL and the gate netlist with unknown registers
+       and en high and fails on any unknown output once reset is asserted
+       (row sequencer_bench).
    * - DR-7
      - The long whole-circuit transients ran three times over, 30 to 55 minutes
        of CI on 8 cores against a 30-minute aim.
@@ -303,3 +305,74 @@ should fail.
        node voltages. Each NIC copy must carry its reference NIC's tail current
        within 1%, or no loop gain is printed.
      - Project rows headroom and nic_cap_bias, and the nic_loop_gain row.
+
+
+Review of the drawn chain
+-------------------------
+
+The landed design was read again after the chain was drawn and extracted,
+and one copy of it was simulated with the drawn rails' resistance added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DC-1
+     - la_chain has no supply grid. About 3.9 mA reaches the stages through
+       one 0.6 um metal2 line fed from its left end and returns through
+       0.29 um metal1 tap strips. With the rails' resistance put into a copy
+       of the extracted chain at ss_hot, gain fell from 38.9 to 33.7 dB,
+       bandwidth from 2.33 to 2.19 GHz and the limited swing by about a
+       fifth, at current densities far over the electromigration limit.
+     - serious
+     - Upper-metal straps over every column, edge rails and wide ports at
+       both ends, each rail sized for at most 5 mV of drop and for the
+       kit's electromigration limit at 85 C.
+     - Not built yet, listed as pending (supply_grid). CI extracts
+       capacitance only, so no CI row sees it.
+   * - DC-2
+     - Each stage's loads are drawn D R1 R2 D and fed from one side. The
+       input stage's loads see 2.7 mV of differential supply, about 1.6 mV
+       referred to the input, which the loop removes only with no data.
+     - moderate
+     - Common-centroid load segments (R1 R2 R2 R1 with dummies), fed
+       symmetrically.
+     - Not built yet, listed as pending (load_centroid).
+   * - DC-3
+     - The servo check in la_bias compares 0.23 of a core unit with 0.20
+       through W = 2, L = 1 mirrors, about 2.5 sigma by Pelgrom's law. A
+       sample beyond it never raises bias_ok, a tail of about 1% that
+       twenty samples cannot show.
+     - moderate
+     - Size the check for at least 4.5 sigma and run 200 samples at ss_hot
+       once outside CI.
+     - Not built yet, listed as pending (servo_check_sigma). The
+       bias_trip_margin row covers twenty samples at each corner.
+   * - DC-4
+     - Under limiting data the loop nulls the mean of the limited output,
+       and PRBS7's one-bit imbalance alone needs about T_b/64 of edge shift,
+       about 15 mV referred to the input at 300 mVppd whatever the loop
+       gain. Gain after the filter cannot help.
+     - serious
+     - None in the loop. What the CDR sees of it is timing, so the model's
+       long record with the loop settled under data is held to the jitter
+       rows' 30 ps at ss_cold and ss_hot.
+     - Project row offset_data, unmet with its three recorded attempts,
+       and the model's long-record rows.
+   * - DC-5
+     - A detector whose two sides both follow the bias trips at 0.98 to
+       1.16 V of supply, before the constant-gm current is within 10% of its
+       final value on a 10 us ramp (about 1.3 to 1.5 V). A supply check
+       built from the kit's resistors tracked the resistor corner past
+       1.62 V.
+     - moderate
+     - None without a reference that follows neither the resistors nor the
+       process. The datasheet tells the integrator to hold en low until the
+       supply is inside its range.
+     - Project row false_ready_slow, unmet with its recorded attempts, and
+       the datasheet.

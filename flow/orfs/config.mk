@@ -1,0 +1,25 @@
+export DESIGN_NAME = la_seq
+export PLATFORM = sky130hd
+
+ORFS_CONFIG_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_ROOT := $(abspath $(ORFS_CONFIG_DIR)/../..)
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/la_seq.sv
+export SDC_FILE = $(ORFS_CONFIG_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# corners
+# The kit has no slow Liberty at 1.62 V and no fast one at 1.98 V, so the
+# nearest outside the range are used: ss at 1.60 V and ff at 1.95 V, which is
+# 30 mV short of the top supply. At 1.60 V the slow cells are slower at -40 C
+# than at 100 C, so the flow repairs at -40 C, and flow_bench.py times both
+# temperature ends of each corner.
+KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan, core on the site grid
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5.06 5.44 54.74 54.4

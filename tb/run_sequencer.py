@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd"
+LIBERTY = CELLS / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+CELL_MODELS = (CELLS / "verilog/primitives.v", CELLS / "verilog/sky130_fd_sc_hd.v")
+
+SEEDS = (1, 2, 3, 4)
+CYCLES = 20000
+RESET_CASES = 4
+
+# The kit's timing views give every path zero delay, so flops feeding flops
+# would race. The functional views need UNIT_DELAY, and 1 ns per gate is far
+# inside the 20 ns clock.
+GATE_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
+
+RANDOM_FIELDS = ("seed", "cycles", "failures", "unknown", "glitches_low", "glitches_high",
+                 "spanning", "ready_cycles", "en_drops_at_ready", "bias_drops_at_ready")
+RANDOM_COVERAGE = ("glitches_low", "glitches_high", "spanning", "ready_cycles",
+                   "en_drops_at_ready", "bias_drops_at_ready")
+RESET_FIELDS = ("cases", "checks", "failures", "unknown", "released")
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse_result(text, bench, fields):
+    lines = [line for line in text.splitlines() if line.startswith("result ")]
+    if len(lines) != 1:
+        raise BenchError(f"{bench} bench: {len(lines)} result lines, expected one")
+
+    values = {}
+    for item in lines[0].split()[1:]:
+        key, sep, value = item.partition("=")
+        if not sep or key in values:
+            raise BenchError(f"{bench} bench: garbled result item {item!r}")
+        values[key] = value
+    if values.pop("bench", None) != bench:
+        raise BenchError(f"{bench} bench: result line of another bench")
+    if set(values) != set(fields):
+        raise BenchError(f"{bench} bench: result fields {sorted(values)}, expected {sorted(fields)}")
+
+    result = {}
+    for field in fields:
+        try:
+            result[field] = int(values[field])
+        except ValueError:
+            raise BenchError(f"{bench} bench: {field} is {values[field]!r}") from None
+    if not 0 <= result["unknown"] <= result["failures"]:
+        raise BenchError(f"{bench} bench: {result['unknown']} unknown of {result['failures']} failures")
+    return result
+
+
+def read_random(text, seed, cycles):
+    result = parse_result(text, "random", RANDOM_FIELDS)
+    if result["seed"] != seed or result["cycles"] != cycles:
+        raise BenchError(f"random bench: ran seed {result['seed']} for {result['cycles']} clocks, "
+                         f"asked for seed {seed} for {cycles}")
+    missing = [field for field in RANDOM_COVERAGE if result[field] <= 0]
+    if missing:
+        raise BenchError(f"random bench, seed {seed}: no {', '.join(missing)}")
+    return result
+
+
+def read_reset(text, cases):
+    result = parse_result(text, "reset", RESET_FIELDS)
+    if result["cases"] != cases or result["checks"] <= 0:
+        raise BenchError(f"reset bench: {result['cases']} cases and {result['checks']} checks")
+    if result["released"] != cases:
+        raise BenchError(f"reset bench: the model reached ready in {result['released']} of {cases} cases")
+    return result
+
+
+def run(command, log):
+    try:
+        done = subprocess.run([str(part) for part in command], cwd=ROOT,
+                              capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"{command[0]}: {error}") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = "\n".join((done.stdout + done.stderr).splitlines()[-10:])
+        raise BenchError(f"{command[0]} exited {done.returncode}, see {log}\n{tail}")
+    return done.stdout
+
+
+def synthesise(out):
+    folder = out / "seq"
+    folder.mkdir(parents=True, exist_ok=True)
+    if not LIBERTY.is_file():
+        raise BenchError(f"no Liberty at {LIBERTY}")
+    link = folder / LIBERTY.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(LIBERTY)
+
+    # the flow script writes into build/seq, so its paths are moved to the run folder
+    script = (ROOT / "flow/la_seq.ys").read_text()
+    if "write_verilog" not in script:
+        raise BenchError("flow/la_seq.ys writes no gate netlist")
+    commands = "\n".join(line for line in script.splitlines() if not line.lstrip().startswith("#"))
+    if commands.count("build/") != commands.count("build/seq/"):
+        raise BenchError("flow/la_seq.ys names a folder other than build/seq")
+    (folder / "la_seq.ys").write_text(script.replace("build/seq/", f"{folder}/"))
+
+    netlist = folder / "la_seq.v"
+    netlist.unlink(missing_ok=True)
+    run(["yosys", "-q", "-l", folder / "yosys.log", "-s", folder / "la_seq.ys"], folder / "yosys.out")
+    if not netlist.is_file():
+        raise BenchError(f"yosys wrote no {netlist}")
+    return netlist
+
+
+def compile_bench(out, name, top, sources, defines=()):
+    image = out / f"{name}.vvp"
+    run(["iverilog", "-g2012", *defines, "-s", top, "-o", image, *sources], out / f"{name}.compile.log")
+    return image
+
+
+def main():
+    if "SIGNOFF_DIR" not in os.environ:
+        raise BenchError("SIGNOFF_DIR is not set")
+    out = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+
+    model = ROOT / "tb/la_seq_model.sv"
+    random_bench = ROOT / "tb/la_seq_bench.sv"
+    reset_bench = ROOT / "tb/la_seq_reset_bench.sv"
+    netlist = synthesise(out)
+    designs = (
+        ("rtl", [ROOT / "rtl/la_seq.sv"], ()),
+        ("gates", [netlist, *CELL_MODELS], GATE_DEFINES),
+    )
+
+    total = 0
+    for design, sources, defines in designs:
+        image = compile_bench(out, f"{design}_random", "la_seq_bench",
+                              [random_bench, model, *sources], defines)
+        for seed in SEEDS:
+            text = run(["vvp", "-n", image, f"+seed={seed}", f"+cycles={CYCLES}"],
+                       out / f"{design}_random_{seed}.log")
+            result = read_random(text, seed, CYCLES)
+            total += result["failures"]
+            print(f"{design} random seed {seed}: {CYCLES} clocks, "
+                  f"{result['failures']} failures ({result['unknown']} unknown)")
+
+        image = compile_bench(out, f"{design}_reset", "la_seq_reset_bench",
+                              [reset_bench, model, *sources], defines)
+        text = run(["vvp", "-n", image], out / f"{design}_reset.log")
+        result = read_reset(text, RESET_CASES)
+        total += result["failures"]
+        print(f"{design} reset: {result['cases']} ramps, {result['checks']} checks, "
+              f"{result['failures']} failures ({result['unknown']} unknown)")
+
+    print(f"failures = {total}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"sequencer bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,81 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "flow"))
+
+from flow_bench import (FINISH_METRICS, ROUTE_METRICS, ReportError, read_metrics, read_session,
+                        worst_slack)
+
+CASES = ROOT / "tests" / "cases"
+
+
+def session(name):
+    return read_session((CASES / f"flow_session_{name}.txt").read_text())
+
+
+def test_session_figures():
+    assert session("ss_cold") == {"setup": 7.5315, "hold": 0.6612, "electrical": 0}
+    assert session("ss_hot") == {"setup": 7.8425, "hold": -0.0421, "electrical": 3}
+    assert session("ff_hot") == {"setup": -1.25, "hold": 0.2091, "electrical": 4}
+
+
+@pytest.mark.parametrize("names, worst", [
+    (["ss_cold", "ss_hot"], -0.0421),
+    (["ss_hot", "ss_cold"], -0.0421),
+    (["ss_cold", "ff_hot"], -1.25),
+    (["ff_hot", "ss_cold"], -1.25),
+])
+def test_worst_of_setup_and_hold(names, worst):
+    assert worst_slack([session(name) for name in names]) == worst
+
+
+@pytest.mark.parametrize("name", ["garbled", "truncated", "unconstrained"])
+def test_bad_session_fails(name):
+    with pytest.raises(ReportError):
+        session(name)
+
+
+def test_unbounded_slack_fails():
+    text = (CASES / "flow_session_ss_cold.txt").read_text().replace("7.5315", "INF")
+    with pytest.raises(ReportError):
+        read_session(text)
+
+
+def test_repeated_line_fails():
+    text = (CASES / "flow_session_ss_cold.txt").read_text()
+    with pytest.raises(ReportError):
+        read_session(text + "worst slack min 0.1000\n")
+
+
+def test_no_session_fails():
+    with pytest.raises(ReportError):
+        worst_slack([])
+
+
+def test_route_metrics():
+    # the antenna check runs twice and its last count is the routed one
+    text = (CASES / "flow_route_metrics.json").read_text()
+    assert read_metrics(text, ROUTE_METRICS) == {
+        "detailedroute__route__drc_errors": 3,
+        "detailedroute__antenna__violating__nets": 1,
+    }
+
+
+@pytest.mark.parametrize("name", ["garbled", "truncated"])
+def test_bad_metrics_fail(name):
+    with pytest.raises(ReportError):
+        read_metrics((CASES / f"flow_route_metrics_{name}.json").read_text(), ROUTE_METRICS)
+
+
+def test_missing_metric_fails():
+    with pytest.raises(ReportError):
+        read_metrics((CASES / "flow_route_metrics.json").read_text(), FINISH_METRICS)
+
+
+def test_negative_count_fails():
+    with pytest.raises(ReportError):
+        read_metrics('{"detailedroute__route__drc_errors": -1, '
+                     '"detailedroute__antenna__violating__nets": 0}', ROUTE_METRICS)
