@@ -1,14 +1,22 @@
-bias_trip: supply at which bias_ok rises, la_bias alone with enable high
-vdd vdd 0 {vdd}
+bias_trip: supply at which bias_ok rises on a slow supply ramp, la_bias alone with enable high
+vdd vdd 0 pwl(0 0 20u {vdd})
 vss vss 0 0
 xbias vdd vss vdd vbn vbir bias_ok hold la_bias
 xokload bias_ok 0 0 vdd vdd bias_ok_b sky130_fd_sc_hd__inv_1
 
+* a transient ramp, not a dc sweep: the sweep through the detector's
+* hysteresis read the trip 0.15 to 0.33 V low. At ss_cold this ramp reads it
+* about 0.14 V later than a 100 us ramp does, which only lowers the margin.
+.option method=gear
+
 .control
 set num_threads=1
-dc vdd 0 2.0 2m
+save v(vdd) v(bias_ok)
+tran 5n 20u 0 20n
 let half = v(vdd) / 2
-meas dc trip_v when v(bias_ok)=half rise=1 from=0.3
+let start = 20e-6 * 0.3 / v(vdd)[length(v(vdd)) - 1]
+meas tran trip_time when v(bias_ok)=half rise=1 from=$&start
+meas tran trip_v find v(vdd) at=trip_time
 let trip_margin_mv = (1.62 - trip_v) * 1e3
 print trip_v trip_margin_mv
 .endc

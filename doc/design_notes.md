@@ -110,3 +110,11 @@ The bench's open-loop dc sweep of the input offset (401 points) needed gmin step
 ## The offset loop cannot null the offset under limiting data
 
 Under PRBS7 the mean of the limited output at zero input offset is not zero. The pattern has 64 ones to 63 zeros, and the limited levels of a mismatch sample differ. Referred to the input through the data slope this is 0.03 to 5.7 mV at 40 mVppd and 1 to 45 mV at 300 mVppd over the twenty samples at ss_cold and ss_hot. A loop that nulls the sensed mean adds that shift in full as its gain grows and keeps the raw offset as its gain falls, so the worst sample can never be better than the smaller of the two. With the committed loop the worst sample leaves 5.6 and 14.0 mV at ss_cold and 5.2 and 15.5 mV at ss_hot (40 and 300 mVppd, `signoff sim signoff/nic_la.toml offset_data --samples 20`). Rescaling each sample's loop gain over these figures gives no better than 5.0 and 8.8 mV, and gain after the filter gave 4.6 mV at ss_cold and 40 mVppd. Even a linear sensing node keeps 1.18 mV of imbalance shift at 300 mVppd. The row stays open.
+
+## bias_ok trip read from a dc sweep
+
+The bias_trip bench swept the supply in `dc` through the detector, whose pull-down adds hysteresis. The sweep needed gmin stepping at many points and ngspice's transient fallback at some, took 16 to 60 s a run (about 2600 s of CPU for the 80 runs in CI), and read the trip low. With no mismatch it gave 1.069, 1.113, 1.019 and 1.031 V at tt, ss_hot, ff_cold and ss_cold, where a 20 us supply ramp gives 1.215, 1.264, 1.281 and 1.365 V (`signoff sim signoff/nic_la.toml bias_trip --samples 0`, both decks). A 100 us ramp gives the same trip at tt and ss_hot and 1.228 V at ss_cold, so the 20 us ramp reads the cold trip about 0.14 V late, which only lowers the margin. The bench now runs the 20 us ramp in about 2 s, and the bias_trip_margin row holds the trip read that way.
+
+## CI time of the transient benches
+
+The clean-clone CI run took about 35 minutes, over its 30-minute aim. A whole `signoff run signoff/nic_la.toml` here took 32.8 minutes of wall time and 225 minutes of CPU, of which the link bench took about 4300 s (eight runs of 6 to 9 minutes), startup 2200 s, offset_data and bias_trip about 2700 s each and wake 1450 s. The bias_trip bench now runs a supply ramp (see "bias_ok trip read from a dc sweep"). The transient benches now use ngspice's KLU solver. At tt the link run at 40 mVppd took 305 s against 367 s and the wake and startup runs 628 s against 837 s of CPU, with every printed figure equal to the last digit (`signoff sim` with both decks). KLU is not used for .noise, which it breaks.
