@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 all: netlists benches
 
-benches: $(BUILD)/benches/prbs7.spice $(BUILD)/benches/la_chain_ref.spice
+benches: $(BUILD)/benches/prbs7.spice $(BUILD)/benches/la_chain_ref.spice $(BUILD)/benches/la_chain_nonic.spice
 
 $(BUILD)/benches/prbs7.spice: nicla/prbs.py
 	@mkdir -p $(@D)
@@ -22,6 +22,17 @@ $(BUILD)/benches/la_chain_ref.spice: spice/la_chain.spice
 	@mkdir -p $(@D)
 	{ echo '* written by make from spice/la_chain.spice'; \
 	  sed 's/^\.subckt la_chain /.subckt la_chain_ref /' $<; } > $@
+
+# the core once more with its chain's NICs left out, over the leaf schematics,
+# for the datasheet's gain curve without them
+$(BUILD)/benches/la_chain_nonic.spice: spice/la_chain.spice spice/nic_la.spice
+	@mkdir -p $(@D)
+	{ echo '* written by make from spice/la_chain.spice and spice/nic_la.spice, NICs left out'; \
+	  sed -e '/^\*/d' -e '/ la_nic /d' -e 's/^\.subckt la_chain /.subckt la_chain_nonic /' spice/la_chain.spice; \
+	  sed -n '/^\.subckt la_core /,/^\.ends la_core/p' spice/nic_la.spice | \
+	    sed -e 's/^\(\.subckt\|\.ends\) la_core/\1 la_core_nonic/' -e 's/ la_chain$$/ la_chain_nonic/'; } > $@.tmp
+	! grep -q ' la_nic ' $@.tmp && grep -q ' la_chain_nonic$$' $@.tmp
+	mv $@.tmp $@
 
 netlists: $(NETLISTS)
 
@@ -111,3 +122,16 @@ layout-png: doc/la_chain_layout.png
 
 doc/la_chain_layout.png: $(BUILD)/layout/la_chain.gds layout/la_chain_png.py
 	$(PYTHON_EXE) layout/la_chain_png.py $< $@ 1200
+
+# datasheet plots from a finished sign-off run, which this target does not start
+RUN ?= $(BUILD)/signoff/nic_la
+RUN_NAME ?= sign-off run in $(RUN)
+
+.PHONY: datasheet-plots
+datasheet-plots:
+	python3 doc/plots.py $(RUN) doc/plots "$(RUN_NAME)"
+
+# stock OpenROAD flow on the sequencer
+.PHONY: flow
+flow:
+	python3 flow/flow_bench.py $(BUILD)/flow
