@@ -4,6 +4,13 @@ vss vss 0 0
 xbias vdd vss vdd vbn vbir bias_ok hold la_bias
 xokload bias_ok 0 0 vdd vdd bias_ok_b sky130_fd_sc_hd__inv_1
 
+* unit probes at a typical tail drain, for the lines' current at the end of the ramp
+vpd pd 0 0.6
+xpn pd vbn pn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpi pd vbir pi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+vpn pn 0 0
+vpi pi 0 0
+
 * a transient ramp, not a dc sweep: the sweep through the detector's
 * hysteresis read the trip 0.15 to 0.33 V low. At ss_cold this ramp reads it
 * about 0.14 V later than a 100 us ramp does, which only lowers the margin.
@@ -11,7 +18,7 @@ xokload bias_ok 0 0 vdd vdd bias_ok_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(bias_ok)
+save v(vdd) v(bias_ok) i(vpn) i(vpi)
 tran 5n 20u 0 20n
 let half = v(vdd) / 2
 let start = 20e-6 * 0.3 / v(vdd)[length(v(vdd)) - 1]
@@ -19,5 +26,9 @@ meas tran trip_time when v(bias_ok)=half rise=1 from=$&start
 meas tran trip_v find v(vdd) at=trip_time
 let trip_margin_mv = (1.62 - trip_v) * 1e3
 print trip_v trip_margin_mv
+let last = length(v(vdd)) - 1
+let vbn_unit_ua = i(vpn)[last] * 1e6
+let vbir_unit_ua = i(vpi)[last] * 1e6
+print vbn_unit_ua vbir_unit_ua
 .endc
 .end

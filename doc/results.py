@@ -1,10 +1,11 @@
-"""Writes the README's results table from a sign-off run's spec/values.csv.
+"""Writes the results tables of the README and the datasheet from a sign-off run's spec/values.csv.
 
-usage: python3 doc/results.py RUN_FOLDER README.md "what made the run"
+usage: python3 doc/results.py RUN_FOLDER "what made the run" README.md [doc/datasheet.md]
 
-The table goes between the two results markers of the README. Every row of
+Each table goes between the two results markers of its document. Every row of
 the configuration is listed at every corner, with the worst mismatch sample
-where a row has samples, and a row with no value says so.
+where a row has samples, and a row with no value says so. The datasheet's
+table adds the least margin to the limit and the circuit that made each figure.
 """
 
 import csv
@@ -85,18 +86,84 @@ def table(folder):
     return "\n".join(lines)
 
 
+# what each bench simulates
+SOURCES = {
+    "ac": "transistors, chain extracted",
+    "ac_cm": "transistors, chain extracted",
+    "link": "transistors, chain extracted",
+    "link_cm": "transistors, chain extracted",
+    "offset": "transistors, chain extracted",
+    "offset_data": "transistors, chain extracted",
+    "wake": "transistors, chain extracted",
+    "power": "transistors, chain extracted",
+    "noise": "transistors, chain extracted, .noise estimate",
+    "nic": "transistors, chain extracted",
+    "loop": "transistors, chain extracted",
+    "startup": "transistors, chain extracted",
+    "headroom": "transistors, chain extracted",
+    "bias_trip": "transistors, la_bias schematic",
+    "model": "model against transistors",
+    "model_record": "model",
+    "sequencer": "RTL and gate netlist, Icarus",
+    "flow": "routed layout, OpenROAD",
+}
+
+
+def margin(spec, figure):
+    if figure is None:
+        return None
+    if "max" in spec:
+        return spec["max"] - figure
+    return figure - spec["min"]
+
+
+def datasheet_table(folder):
+    values = read_values(folder)
+    lines = ["| Row | Condition | Limit | " + " | ".join(CORNERS) + " | Least margin | Circuit |",
+             "|---|---|---|" + "---|" * (len(CORNERS) + 2)]
+    for spec in rows(CONFIG):
+        name = spec["name"]
+        conditions = sorted({key[1] for key in values if key[0] == name}) or [""]
+        for condition in conditions:
+            cells = []
+            least = None
+            for corner in CORNERS:
+                figures = values.get((name, condition, corner), [])
+                figure = None
+                for value in figures:
+                    figure = worse(spec, figure, value)
+                cells.append("%.4g" % figure if figure is not None else "")
+                if figure is not None and (least is None or margin(spec, figure) < least):
+                    least = margin(spec, figure)
+            note = " (stretch)" if spec.get("stretch") else ""
+            source = SOURCES.get(spec["figure"].split(".")[0], "")
+            spare = "not measured" if least is None else "%.4g" % least
+            lines.append("| %s%s | %s | %s | %s | %s | %s |" % (
+                name, note, condition, limit(spec), " | ".join(cells), spare, source))
+    return "\n".join(lines)
+
+
+def write_between_markers(path, body):
+    text = Path(path).read_text()
+    if BEGIN not in text or END not in text:
+        print("%s has no results markers" % path)
+        return False
+    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
+    Path(path).write_text(pattern.sub(lambda _: body + END, text))
+    return True
+
+
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) not in (4, 5):
         print(__doc__)
         return 2
-    folder, readme, source = sys.argv[1:]
-    text = Path(readme).read_text()
-    if BEGIN not in text or END not in text:
-        print("%s has no results markers" % readme)
+    folder, source, readme = sys.argv[1:4]
+    if not write_between_markers(readme, "%s\n\n%s\n\n%s\n" % (BEGIN, source, table(folder))):
         return 1
-    body = "%s\n\n%s\n\n%s\n" % (BEGIN, source, table(folder))
-    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
-    Path(readme).write_text(pattern.sub(lambda _: body + END, text))
+    if len(sys.argv) == 5:
+        body = "%s\n\n%s\n\n%s\n" % (BEGIN, source, datasheet_table(folder))
+        if not write_between_markers(sys.argv[4], body):
+            return 1
     return 0
 
 
