@@ -32,11 +32,11 @@ C {devices/lab_pin.sym} 520 -30 0 0 {name=l9 sig_type=std_logic lab=senp}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l10 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=vss}
 T {kept in fast settle} 560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 0 0 0 {name=RBP W=0.35 L="'(1830000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 780 0 0 0 {name=RBP W=0.35 L="'(2400000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 -30 0 0 {name=l12 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l13 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {normal mode corner} 820 40 0 0 0.2 0.2 {}
+T {corner under 1 MHz at ff_cold} 820 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MWP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l15 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l16 sig_type=std_logic lab=fastb}
@@ -52,11 +52,11 @@ C {devices/lab_pin.sym} 0 230 0 0 {name=l23 sig_type=std_logic lab=senn}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l24 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {kept in fast settle} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 260 0 0 {name=RBN W=0.35 L="'(1830000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 260 260 0 0 {name=RBN W=0.35 L="'(2400000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 230 0 0 {name=l26 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 260 290 0 0 {name=l27 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 240 260 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {normal mode corner} 300 300 0 0 0.2 0.2 {}
+T {corner under 1 MHz at ff_cold} 300 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=MWN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l29 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 500 260 0 0 {name=l30 sig_type=std_logic lab=fastb}
