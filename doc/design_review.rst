@@ -80,7 +80,9 @@ them.
        settled operating point, the link bench measures two patterns, and each
        bench's CPU time is recorded.
      - The CI run's own time and the per-bench times in the README. The model
-       bench is not built yet.
+       bench's transistor eye starts from the settled operating point with no
+       wake-up or sequencer, about 70 to 120 s a run, and its long record runs
+       in the model alone.
 
 
 Second review
@@ -100,7 +102,10 @@ Second review
      - out of reach
      - See C-6 and AR-2 below.
      - Project row offset_data, missed with three recorded attempts and listed
-       in the pending list.
+       in the pending list. The model's long record (model_record bench, 100
+       PRBS7 patterns with the loop settled under data from each mismatch
+       sample's raw offset) gives the residual offset and the jitter that it
+       causes, rows record_offset and record_jitter.
    * - R2-2
      - The wake row can pass when ready rises before the offset settles.
      - handled
@@ -248,8 +253,8 @@ Review of the plan's amendments
      - A fault planted in a chain leaf's schematic breaks LVS or never reaches
        the extracted chain that the benches simulate.
      - moderate
-     - The circuit fault is planted in la_outbuf, which stays schematic. The
-       layout fault is planted in the chain's layout script.
+     - The circuit faults are planted in la_outbuf and la_offset, which stay
+       schematic. The layout fault is planted in the chain's layout script.
      - The faults entries of both configurations.
    * - AR-5
      - On a 10 us ramp the 20-clock count takes 70 mV of supply, and nothing

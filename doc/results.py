@@ -143,6 +143,40 @@ def datasheet_table(folder):
     return "\n".join(lines)
 
 
+def bench_times(folder):
+    """Bench to (runs, seconds summed, longest run), from each run folder's file times.
+
+    A run starts when signoff writes its run.log.cmd (command.log.cmd for a
+    command bench) and ends at the last file written in its folder, so a run's
+    time is its wall time.
+    """
+    times = {}
+    for bench in sorted(Path(folder, "spec").iterdir()):
+        if not bench.is_dir():
+            continue
+        for run in sorted(bench.iterdir()):
+            if not run.is_dir():
+                continue
+            starts = [run / name for name in ("run.log.cmd", "command.log.cmd") if (run / name).is_file()]
+            if len(starts) != 1:
+                raise ValueError("%s has %d command files, expected one" % (run, len(starts)))
+            start = starts[0]
+            end = max(item.stat().st_mtime for item in run.rglob("*") if item.is_file())
+            seconds = end - start.stat().st_mtime
+            runs, total, longest = times.get(bench.name, (0, 0.0, 0.0))
+            times[bench.name] = (runs + 1, total + seconds, max(longest, seconds))
+    if not times:
+        raise ValueError("%s holds no bench runs" % folder)
+    return times
+
+
+def times_table(folder):
+    lines = ["| Bench | Runs | Summed run time (s) | Longest run (s) |", "|---|---|---|---|"]
+    for bench, (runs, total, longest) in sorted(bench_times(folder).items(), key=lambda item: -item[1][1]):
+        lines.append("| %s | %d | %.0f | %.0f |" % (bench, runs, total, longest))
+    return "\n".join(lines)
+
+
 def write_between_markers(path, body):
     text = Path(path).read_text()
     if BEGIN not in text or END not in text:
@@ -158,7 +192,9 @@ def main():
         print(__doc__)
         return 2
     folder, source, readme = sys.argv[1:4]
-    if not write_between_markers(readme, "%s\n\n%s\n\n%s\n" % (BEGIN, source, table(folder))):
+    body = "%s\n\n%s\n\n%s\n\nRun time of each bench in that run, from its run folders' file times:\n\n%s\n" % (
+        BEGIN, source, table(folder), times_table(folder))
+    if not write_between_markers(readme, body):
         return 1
     if len(sys.argv) == 5:
         body = "%s\n\n%s\n\n%s\n" % (BEGIN, source, datasheet_table(folder))

@@ -15,9 +15,17 @@ The NIC chain (the input stage, the four NIC stages and their NICs) is drawn as 
 
 ![la_chain layout](doc/la_chain_layout.png)
 
+## Model
+
+`nicla/model.py` is a behavioural model of the macro, fitted at each corner to block simulations of the transistors. The input network is the TIA model's 200 ohm and 250 fF with the input stage's own capacitance. Each stage is a static limiting curve, taken from a slow ramp of the chain with the offset loop held open, ahead of its linear dynamics, fitted to the AC response between the labelled nodes of the extracted chain (a single pole for the input stage and the buffer, a second-order section with a pole-zero doublet for each NIC stage). The offset loop is the feedback of its fitted return ratio. Input-referred noise comes from .noise and offset from the offset bench's method. The command bench `model` (`benches/model.py`) runs these simulations, one transistor eye of the chain, buffer and loop from their settled operating point, and the model on the same two PRBS7 patterns, and prints the difference in jitter, the model's eye over 100 patterns, its bit-error estimate and the loop's low-frequency corner. The bench `model_record` runs the model alone over 100 patterns with the loop settled under data from each mismatch sample's raw input offset.
+
+## Sequencer
+
+`rtl/la_seq.sv` holds the offset loop in fast settle for 16 clocks after the reset is released and raises ready 2 clocks later. Its reset is en and bias_ok together, released through a two-register synchroniser. The bench `sequencer` (`tb/run_sequencer.py`) runs seeded random sequences of en and bias_ok, glitches shorter than a clock included, against a cycle-accurate reference model in Icarus, and a reset test that starts the registers unknown with en high. Both run on the RTL and on the gate netlist with the kit's cell models. The bench `flow` (`flow/flow_bench.py`, `make flow`) takes the sequencer through the stock OpenROAD flow (sky130hd, slow and fast corners, a 5% derate, 50 MHz) and times the routed result at both temperature ends of each corner.
+
 ## Results
 
-Every figure below is simulated with the NIC chain extracted from its layout (capacitance only) and with the buffer, the offset loop, the bias and the sequencer from their schematics. The operating-point benches (ac, ac_cm, offset, offset_data, noise, headroom) instantiate the analog core, `la_core`, with the sequencer's fast output held low by a kit tie cell, as the woken sequencer holds it. The transient benches (link, link_cm, wake, power, startup) run the whole macro with the sequencer's transistors, with ready and bias_ok loaded by kit inverters and gear integration. Where a row has mismatch samples, its worst sample is shown. Rows that are not met or not built are listed in `signoff/pending`, which CI prints. The rows of the Python model and the sequencer's own bench and flow are not built yet.
+Every transistor figure below is simulated with the NIC chain extracted from its layout (capacitance only) and with the buffer, the offset loop, the bias and the sequencer from their schematics. The operating-point benches (ac, ac_cm, offset, offset_data, noise, headroom) instantiate the analog core, `la_core`, with the sequencer's fast output held low by a kit tie cell, as the woken sequencer holds it. The transient benches (link, link_cm, wake, power, startup) run the whole macro with the sequencer's transistors, with ready and bias_ok loaded by kit inverters and gear integration. The rows model_jitter, loop_corner, record_jitter and record_offset come from the model, sequencer_bench from Icarus and the sequencer rows of the flow from OpenROAD. Where a row has mismatch samples, its worst sample is shown. Rows that are not met are listed in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.md`, gives the same rows with their margins.
 
 <!-- results: written by doc/results.py -->
 
@@ -72,4 +80,6 @@ The crossings of process, supply, temperature and passives that CI leaves out ar
     make signoff
     make test
 
-The first builds the netlists, the sequencer and the chain's layout and runs `signoff run` on each configuration in `signoff/`. The second runs the tests of the eye, settling and false-ready measurements. The project needs `signoff`, ngspice, xschem, Magic and Yosys on the path, with the SKY130 kit under `$PDK_ROOT`. Only SIGNOFF PASS is signed off.
+The first builds the netlists, the sequencer and the chain's layout and runs `signoff run` on each configuration in `signoff/`. The second runs the tests of the measurements, the model and the benches' readers. The project needs `signoff`, ngspice, xschem, Magic, Yosys, Icarus Verilog and the OpenROAD flow (`$FLOW_HOME`) on the path, with the SKY130 kit under `$PDK_ROOT`. Only SIGNOFF PASS is signed off.
+
+`make datasheet-plots RUN=build/signoff/nic_la RUN_NAME="..."` draws the datasheet's plots into doc/plots/ from a finished sign-off run, and `python3 doc/results.py RUN "..." README.md doc/datasheet.md` writes the results tables.

@@ -118,3 +118,15 @@ The bias_trip bench swept the supply in `dc` through the detector, whose pull-do
 ## CI time of the transient benches
 
 The clean-clone CI run took about 35 minutes, over its 30-minute aim. A whole `signoff run signoff/nic_la.toml` here took 32.8 minutes of wall time and 225 minutes of CPU, of which the link bench took about 4300 s (eight runs of 6 to 9 minutes), startup 2200 s, offset_data and bias_trip about 2700 s each and wake 1450 s. The bias_trip bench now runs a supply ramp (see "bias_ok trip read from a dc sweep"). The transient benches now use ngspice's KLU solver. At tt the link run at 40 mVppd took 305 s against 367 s and the wake and startup runs 628 s against 837 s of CPU, with every printed figure equal to the last digit (`signoff sim` with both decks). KLU is not used for .noise, which it breaks.
+
+## Offset loop corner at ff_cold
+
+The model bench fits the offset loop's return ratio and prints the closed loop's low-frequency corner. With 1.83 MOhm in the filter the corner was 0.86 MHz at tt and 1.17 MHz at ff_cold, over the 1 MHz at which a run of seven equal bits droops by 2%. The filter's normal-mode resistors are now 2.4 MOhm a side, which gives 0.46 to 0.91 MHz over the four corners (`signoff sim signoff/nic_la.toml model --at vin=0.04`). Fast settle shorts these resistors, so its corner and the wake-up are unchanged (wake 500 to 660 ns, `signoff sim signoff/nic_la.toml wake`), and the phase margin is 88.6 deg or more in both modes (loop bench). The project row loop_corner holds the corner at 1 MHz at every corner.
+
+## NIC stages as plain second-order sections
+
+A plain second-order section (gain, omega_n, Q) fitted to each NIC stage's response at the extracted chain's labelled nodes left 1.3 to 1.4 dB and 3.4 deg of fit error, because the stage's output overshoots and settles slowly. The model then gave 0.2 to 0.3 ps of jitter at 300 mVppd against 3.4 to 6.5 ps on the transistors, 6.2 ps apart at ss_hot. Each NIC stage is now the section times a pole-zero doublet, fitted from 100 MHz to 5 GHz, and the model's jitter is within 3.3 ps of the transistors' at every corner and input. The fit band matters: with its upper edge at 4, 7 and 10 GHz the worst error was 4.1, 4.0 and 6.8 ps. The model still reads low at 300 mVppd and high at 40 mVppd, because the transistors' large-signal NIC behaviour is not in it.
+
+## Stage curves from a slow ramp
+
+A dc sweep of the chain with the loop held open costs about 60 Newton iterations a point with la_offset and la_bias in the circuit, about 65 s at tt. The model bench takes each stage's static curve from a slow transient ramp instead, which agrees with the dc sweep within 0.03 mV in the steep region and within 0.75 mV at the swing stage, where the filter capacitor draws current through its resistors as the sensed output moves.
