@@ -242,14 +242,16 @@ def model_eye(model, vin):
     return result, time, output
 
 
-def write_eyes(path, model_time, model_output, transistor_time, transistor_output):
-    _, first, last, _, _ = eye_window()
-    grid = np.arange(EYE_START + first * prbs.UNIT_INTERVAL, EYE_START + (last + 1) * prbs.UNIT_INTERVAL, 5e-12)
-    with open(path, "w") as out:
-        out.write("time_ns model_mv transistor_mv\n")
-        for point in zip(grid * 1e9, np.interp(grid, model_time, model_output) * 1e3,
-                         np.interp(grid, transistor_time, transistor_output) * 1e3):
-            out.write("%.4f %.3f %.3f\n" % point)
+def write_eyes(folder, model_time, model_output, transistor_time, transistor_output):
+    """Both eyes as wrdata tables on one grid, time counted from the first bit."""
+    _, _, _, _, stop = eye_window()
+    grid = np.arange(EYE_START, stop, 5e-12)
+    for name, time, output in (("eye_model.dat", model_time, model_output),
+                               ("eye_transistors.dat", transistor_time, transistor_output)):
+        with open(Path(folder) / name, "w") as out:
+            out.write(" time dout\n")
+            for point in zip(grid - EYE_START, np.interp(grid, time, output)):
+                out.write(" %.6e %.6e\n" % point)
 
 
 def write_long_eye(path, record, patterns=8):
@@ -305,7 +307,7 @@ def main():
         input_eye = long_record(linear, vin, 2, settle=1).eye_mv * 1e-3 / linear.gain()
         transistor, transistor_time, transistor_output = transistor_eye(folder, fields)
         same, model_time, model_output = model_eye(model, vin)
-        write_eyes(folder / "model_eyes.txt", model_time, model_output, transistor_time, transistor_output)
+        write_eyes(folder, model_time, model_output, transistor_time, transistor_output)
         write_long_eye(folder / "model_long_eye.txt", record)
         for result, what in ((transistor, "transistor"), (same, "model")):
             if result.errors or not math.isfinite(result.jitter_ps):

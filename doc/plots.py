@@ -336,7 +336,8 @@ def plot_model_eye(run, out, name, corner):
               % ", ".join(str(path) for path in missing))
         return False
 
-    first, last = prbs.measured_range()
+    # the model bench sends two patterns from its settled state and scores the second
+    first, last = prbs.PATTERN_LENGTH, 2 * prbs.PATTERN_LENGTH
     end = (last + 4) * prbs.UNIT_INTERVAL
     waves = {}
     for label, file in MODEL_FILES.items():
@@ -346,7 +347,7 @@ def plot_model_eye(run, out, name, corner):
             raise PlotError(str(error)) from error
     transistors = waves["transistors"]
     try:
-        result = measure_link(transistors["time"], transistors["dout"], prbs.sent_bits(), 0.0,
+        result = measure_link(transistors["time"], transistors["dout"], prbs.prbs7() * 2, 0.0,
                               prbs.UNIT_INTERVAL, first, last)
     except ValueError as error:
         raise PlotError("%s: %s" % (folder / MODEL_FILES["transistors"], error)) from error
