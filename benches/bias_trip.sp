@@ -1,5 +1,5 @@
 bias_trip: supply at which bias_ok rises on a slow supply ramp, la_bias alone with enable high
-vdd vdd 0 pwl(0 0 20u {vdd})
+vdd vdd 0 pwl(0 0 100u {vdd} 110u {vdd})
 vss vss 0 0
 xbias vdd vss vdd vbn vbir bias_ok hold la_bias
 xokload bias_ok 0 0 vdd vdd bias_ok_b sky130_fd_sc_hd__inv_1
@@ -12,16 +12,17 @@ vpn pn 0 0
 vpi pi 0 0
 
 * a transient ramp, not a dc sweep: the sweep through the detector's
-* hysteresis read the trip 0.15 to 0.33 V low. At ss_cold this ramp reads it
-* about 0.14 V later than a 100 us ramp does, which only lowers the margin.
+* hysteresis read the trip 0.15 to 0.33 V low. A 20 us ramp lagged the trip
+* by about 0.14 V at ss_cold. The supply is held at the end, so that a trip
+* past the ramp still reads as a trip at vdd, with no margin.
 .option method=gear
 
 .control
 set num_threads=1
 save v(vdd) v(bias_ok) i(vpn) i(vpi)
-tran 5n 20u 0 20n
+tran 5n 110u 0 100n
 let half = v(vdd) / 2
-let start = 20e-6 * 0.3 / v(vdd)[length(v(vdd)) - 1]
+let start = 100e-6 * 0.3 / v(vdd)[length(v(vdd)) - 1]
 meas tran trip_time when v(bias_ok)=half rise=1 from=$&start
 meas tran trip_v find v(vdd) at=trip_time
 let trip_margin_mv = (1.62 - trip_v) * 1e3

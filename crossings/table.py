@@ -20,6 +20,9 @@ def measured_rows(table):
             raise ValueError(f"{table}: unreadable line: {line}")
         about, limit, worst, unit, where, _, _, status = cells
         # a simulated row with no value is a miss: its run ended without one
+        # signoff labels every row of a models configuration "on the schematic",
+        # though the chain ran extracted
+        status = status.replace(" on the schematic", "")
         rows.append((about, limit, worst or "no value", unit, status))
     return rows
 
@@ -31,6 +34,7 @@ def main(benches, out):
         "The shortest bench of each block was run once outside CI at the crossings of process, supply,",
         "temperature and passives that the specification's ranges allow and the CI corners leave out.",
         "Slow and cold at 1.62 V is the CI corner ss_cold and is not repeated here.",
+        "As in CI, the NIC chain is its layout's extracted netlist and the other blocks are schematics.",
         f"This file is written by `make crossings` (crossings/table.py) from the runs of: {', '.join(benches)}.",
         "",
         "| Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |",

@@ -130,3 +130,7 @@ A plain second-order section (gain, omega_n, Q) fitted to each NIC stage's respo
 ## Stage curves from a slow ramp
 
 A dc sweep of the chain with the loop held open costs about 60 Newton iterations a point with la_offset and la_bias in the circuit, about 65 s at tt. The model bench takes each stage's static curve from a slow transient ramp instead, which agrees with the dc sweep within 0.03 mV in the steep region and within 0.75 mV at the swing stage, where the filter capacitor draws current through its resistors as the sensed output moves.
+
+## bias_ok never rises in some ss_cold samples
+
+With the supply ramp in place of the dc sweep, 4 of the 20 mismatch samples at ss_cold (samples 1, 2, 10 and 14) never raise bias_ok, on a 100 us ramp or on an enable step with the supply held at 1.62 V (`signoff sim signoff/nic_la.toml bias_trip --corner ss_cold,ss_hot`). In sample 1 the current-ratio check's node zn rests at 0.82 V, where it holds bias_ok low, while the servo check has passed. That check compares one vbn unit (an nfet of W = 2, L = 0.5) with 0.86 of a core unit, a margin of about 13%, and mismatch of that nfet against the vbn diode exceeds it at ss_cold. The dc sweep had read a trip in every sample. Such a sample never raises ready. It is not mended yet: the check needs more area, or more margin, after which wake, false_ready_fast and false_ready_slow must be run again.
