@@ -29,48 +29,77 @@ Every transistor figure below is simulated with the NIC chain extracted from its
 
 <!-- results: written by doc/results.py -->
 
-From the clean-clone CI run of commit 9a5611d (`.ci/run` with an empty HOME on 8 cores, exit 0, 2125 s, over the 30-minute aim; nic_la ended SIGNOFF OPEN with 24 of 31 spec items passed and every failure under a pending row, la_chain SIGNOFF PASS, both planted faults caught, 38 tests passed). The next commit changed only the bias_trip bench's sweep start, a row's reason and these documents.
+From a whole `signoff run signoff/nic_la.toml -j 5` of the working tree at commit 965e745 (50 min beside other simulations, 225 min of CPU). It ended SIGNOFF FAIL only because bias_trip_margin gave no value in 4 ss_cold samples (a 20 us ramp then, a 100 us ramp since, see signoff/pending); every other miss is under a pending row, and the three planted faults were caught. The clean-clone CI run of the next commit was started but not seen to finish.
 
 | Row | Condition | Limit | tt | ss_cold | ss_hot | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
-| gain |  | ≥ 28 dB | 39.04 | 38.39 | 39.08 | 39.51 | yes |
-| bandwidth |  | ≥ 1.6 GHz | 2.698 | 2.374 | 2.328 | 2.952 | yes |
-| bandwidth_stretch (stretch) |  | ≥ 2.2 GHz | 2.698 | 2.374 | 2.328 | 2.952 | yes |
+| gain |  | ≥ 28 dB | 39.04 | 38.39 | 39.07 | 39.49 | yes |
+| bandwidth |  | ≥ 1.6 GHz | 2.7 | 2.375 | 2.328 | 2.957 | yes |
+| bandwidth_stretch (stretch) |  | ≥ 2.2 GHz | 2.7 | 2.375 | 2.328 | 2.957 | yes |
 | noise_stretch (stretch) |  | ≤ 200 uV | 242.7 | 211.7 | 291.2 | 199.1 | no |
-| jitter_40 | vin=0.04 | ≤ 30 ps | 1.192 | 2.724 | 2.753 | 1.061 | yes |
-| jitter_300 | vin=0.3 | ≤ 30 ps | 3.662 | 6.212 | 6.686 | 1.647 | yes |
+| jitter_40 | vin=0.04 | ≤ 30 ps | 1.138 | 2.683 | 2.706 | 0.963 | yes |
+| jitter_300 | vin=0.3 | ≤ 30 ps | 3.652 | 6.197 | 6.671 | 1.644 | yes |
 | swing_40 | vin=0.04 | ≥ 600 mV | 952.8 | 811.1 | 903.1 | 972 | yes |
-| swing_300 | vin=0.3 | ≥ 600 mV | 951.7 | 809.8 | 901.6 | 971.1 | yes |
+| swing_300 | vin=0.3 | ≥ 600 mV | 951.6 | 809.8 | 901.5 | 971 | yes |
 | function_typical | vin=0.04 | ≤ 0 | 0 |  |  |  | yes |
 | function_typical | vin=0.3 | ≤ 0 | 0 |  |  |  | yes |
 | function | vin=0.04 | ≤ 0 | 0 | 0 | 0 | 0 | yes |
 | function | vin=0.3 | ≤ 0 | 0 | 0 | 0 | 0 | yes |
-| offset |  | ≤ 1.5 mV |  | 0.2177 (worst of 20 samples) | 0.1555 (worst of 20 samples) |  | yes |
+| offset |  | ≤ 1.5 mV |  | 0.2178 (worst of 20 samples) | 0.1556 (worst of 20 samples) |  | yes |
 | wake |  | ≤ 1000 ns | 520.3 | 660.4 | 580.4 | 500.2 | yes |
 | power_active |  | ≤ 50 mW | 13.02 |  |  |  | yes |
 | power_down |  | ≤ 2 uA | 0.007451 |  |  |  | yes |
 | nic_loop_gain |  | ≤ 1 | 0.5885 | 0.5887 | 0.5916 | 0.573 | yes |
 | nic_latch |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
-| offset_loop_margin |  | ≥ 45 deg | 88.88 | 89.28 | 88.65 | 88.99 | yes |
+| offset_loop_margin |  | ≥ 45 deg | 88.87 | 89.27 | 88.63 | 88.99 | yes |
 | bias_startup |  | ≤ 300 ns | 161.5 | 263.8 | 202.8 | 127.9 | yes |
-| model_jitter |  | ≤ 5 ps | not measured |  |  |  | no |
-| sequencer_bench |  | ≤ 0 | not measured |  |  |  | no |
-| sequencer_slack_slow |  | ≥ 0 ns | not measured |  |  |  | no |
-| sequencer_slack_fast |  | ≥ 0 ns | not measured |  |  |  | no |
-| sequencer_route |  | ≤ 0 | not measured |  |  |  | no |
+| model_jitter | vin=0.04 | ≤ 5 ps | 0.429 | 1.139 | 2.443 | 0.553 | yes |
+| model_jitter | vin=0.3 | ≤ 5 ps | 2.351 | 3.295 | 2.707 | 1.096 | yes |
+| sequencer_bench |  | ≤ 0 | 0 |  |  |  | yes |
+| sequencer_slack_slow |  | ≥ 0 ns | 0.6488 |  |  |  | yes |
+| sequencer_slack_fast |  | ≥ 0 ns | 0.1956 |  |  |  | yes |
+| sequencer_route |  | ≤ 0 | 0 |  |  |  | yes |
 | wake_order |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
-| gain_cm | cm_shift=-0.1 | ≥ 28 dB | 39 | 38.3 | 38.94 | 39.46 | yes |
-| gain_cm | cm_shift=0.1 | ≥ 28 dB | 39.07 | 38.46 | 39.15 | 39.55 | yes |
-| bandwidth_cm | cm_shift=-0.1 | ≥ 1.6 GHz | 2.698 | 2.374 | 2.327 | 2.953 | yes |
-| bandwidth_cm | cm_shift=0.1 | ≥ 1.6 GHz | 2.698 | 2.374 | 2.328 | 2.951 | yes |
+| gain_cm | cm_shift=-0.1 | ≥ 28 dB | 38.99 | 38.29 | 38.93 | 39.45 | yes |
+| gain_cm | cm_shift=0.1 | ≥ 28 dB | 39.07 | 38.45 | 39.14 | 39.53 | yes |
+| bandwidth_cm | cm_shift=-0.1 | ≥ 1.6 GHz | 2.7 | 2.375 | 2.328 | 2.958 | yes |
+| bandwidth_cm | cm_shift=0.1 | ≥ 1.6 GHz | 2.7 | 2.375 | 2.329 | 2.956 | yes |
 | function_cm | cm_shift=-0.1 vin=0.04 | ≤ 0 |  | 0 |  |  | yes |
 | headroom |  | ≥ 50 mV | 300.7 | 233.1 | 60.51 | 564.4 | yes |
 | nic_cap_bias |  | ≥ 150 mV | 245.3 | 221 | 306.6 | 167.3 | yes |
-| offset_data | vin=0.04 | ≤ 1.5 mV |  | 5.664 (worst of 20 samples) | 5.269 (worst of 20 samples) |  | no |
-| offset_data | vin=0.3 | ≤ 1.5 mV |  | 13.87 (worst of 20 samples) | 15.5 (worst of 20 samples) |  | no |
+| offset_data | vin=0.04 | ≤ 1.5 mV |  | 5.654 (worst of 20 samples) | 5.264 (worst of 20 samples) |  | no |
+| offset_data | vin=0.3 | ≤ 1.5 mV |  | 13.8 (worst of 20 samples) | 15.42 (worst of 20 samples) |  | no |
 | false_ready_fast |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
-| bias_trip_margin |  | ≥ 50 mV | 463 (worst of 20 samples) | 503 (worst of 20 samples) | 427 (worst of 20 samples) | 531 (worst of 20 samples) | yes |
+| bias_trip_margin |  | ≥ 50 mV | not measured |  |  |  | no |
 | false_ready_slow |  | ≤ 0 | 972 | 0 | 587 | 582 | no |
+| loop_corner | vin=0.04 | ≤ 1 MHz | 0.6646 | 0.4602 | 0.5277 | 0.9118 | yes |
+| record_jitter | vin=0.04 | ≤ 30 ps |  | 32.1 (worst of 20 samples) | 36.64 (worst of 20 samples) |  | no |
+| record_jitter | vin=0.3 | ≤ 30 ps |  | 9.931 (worst of 20 samples) | 13.58 (worst of 20 samples) |  | yes |
+| record_offset | vin=0.04 | ≤ 1.5 mV |  | 4.292 (worst of 20 samples) | 4.728 (worst of 20 samples) |  | no |
+| record_offset | vin=0.3 | ≤ 1.5 mV |  | 10.03 (worst of 20 samples) | 12.6 (worst of 20 samples) |  | no |
+
+Run time of each bench in that run, from its run folders' file times:
+
+| Bench | Runs | Summed run time (s) | Longest run (s) |
+|---|---|---|---|
+| offset_data | 80 | 3504 | 59 |
+| link | 8 | 3345 | 436 |
+| startup | 4 | 2152 | 601 |
+| model_record | 80 | 1319 | 39 |
+| model | 8 | 1059 | 157 |
+| wake | 4 | 966 | 253 |
+| link_cm | 1 | 432 | 432 |
+| power | 1 | 164 | 164 |
+| flow | 1 | 163 | 163 |
+| bias_trip | 80 | 108 | 4 |
+| offset | 40 | 71 | 4 |
+| nic | 4 | 65 | 24 |
+| ac_cm | 8 | 36 | 6 |
+| ac | 4 | 14 | 4 |
+| headroom | 4 | 12 | 4 |
+| loop | 4 | 11 | 4 |
+| sequencer | 1 | 10 | 10 |
+| noise | 4 | 6 | 2 |
 <!-- end of results -->
 
 The crossings of process, supply, temperature and passives that CI leaves out are in doc/crossings.md (`make crossings`).

@@ -1,0 +1,155 @@
+# sis-nic-limiter datasheet
+
+sis-nic-limiter is a power-gated limiting amplifier hard macro for the 2.5 Gb/s receive path of an optical link on SKY130. It is placed between an on-chip TIA and the CDR, takes the TIA's differential output DC-coupled, and drives the CDR's 50 fF inputs with a limited signal of at least 600 mVppd. Gain comes from five resistor-loaded NMOS pairs. The first has no NIC and is sized for a small input capacitance, and the four after it are inverse-scaled by 0.8 and carry a negative impedance converter (a cross-coupled pair with MOS capacitors and a parallel resistor) that cancels their output capacitance. A source-follower buffer drives the outputs. A DC offset-cancellation loop senses the last stage and injects a correction current at the input stage's outputs. A constant-gm bias with a constant-I·R branch for the swing stage feeds every tail, and a small synthesised sequencer holds the loop in fast settle after enable and then raises ready.
+
+```
+inp/inn -> la_stage_in -> 4 x (la_stage_nic + la_nic) -> la_outbuf -> outp/outn
+               ^                                  |
+               +------ la_offset (filter, Gm) <---+
+en -> la_bias -> tails, bias_ok -> la_seq (clk) -> fast, ready
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | input | Data from the TIA, DC-coupled, common mode vdd - 0.4 V (vdd - 0.5 V to vdd - 0.3 V) |
+| outp, outn | output | Limited data to the CDR, 50 fF each |
+| en | input | Enable, CMOS. Low turns off every tail and bias current, resets the sequencer and pulls both outputs to vdd |
+| clk | input | 50 MHz clock for the sequencer. It may stop while en is low |
+| ready | output | High once the offset loop has settled after en rises, low while en is low |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Source | TIA model, 200 ohm and 250 fF a side |
+| Load | 50 fF a side |
+| Data | 2.5 Gb/s NRZ, 40 to 300 mVppd differential |
+| Clock | 50 MHz |
+
+## Characteristics
+
+Every row of the specification and every project row is listed below at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -40 C, low). Where a row has mismatch samples, the worst sample is given. The margin is the least distance to the limit over the corners, in the row's unit, and is negative for a row that is not met. In every transistor bench the NIC chain is its layout's extracted netlist (capacitance only), while the buffer, the offset loop, the bias and the sequencer are simulated from their schematics and the kit's cell netlists. The headroom and nic rows take device figures (V_DSAT, V_th) from a schematic copy of the chain held at the extracted chain's node voltages. Noise is an estimate from .noise, because ngspice's devices are silent in transient.
+
+<!-- results: written by doc/results.py -->
+
+From a whole `signoff run signoff/nic_la.toml -j 5` of the working tree at commit 965e745 (50 min beside other simulations, 225 min of CPU). It ended SIGNOFF FAIL only because bias_trip_margin gave no value in 4 ss_cold samples (a 20 us ramp then, a 100 us ramp since, see signoff/pending); every other miss is under a pending row, and the three planted faults were caught. The clean-clone CI run of the next commit was started but not seen to finish.
+
+| Row | Condition | Limit | tt | ss_cold | ss_hot | ff_cold | Least margin | Circuit |
+|---|---|---|---|---|---|---|---|---|
+| gain |  | ≥ 28 dB | 39.04 | 38.39 | 39.07 | 39.49 | 10.39 | transistors, chain extracted |
+| bandwidth |  | ≥ 1.6 GHz | 2.7 | 2.375 | 2.328 | 2.957 | 0.7285 | transistors, chain extracted |
+| bandwidth_stretch (stretch) |  | ≥ 2.2 GHz | 2.7 | 2.375 | 2.328 | 2.957 | 0.1285 | transistors, chain extracted |
+| noise_stretch (stretch) |  | ≤ 200 uV | 242.7 | 211.7 | 291.2 | 199.1 | -91.23 | transistors, chain extracted, .noise estimate |
+| jitter_40 | vin=0.04 | ≤ 30 ps | 1.138 | 2.683 | 2.706 | 0.963 | 27.29 | transistors, chain extracted |
+| jitter_300 | vin=0.3 | ≤ 30 ps | 3.652 | 6.197 | 6.671 | 1.644 | 23.33 | transistors, chain extracted |
+| swing_40 | vin=0.04 | ≥ 600 mV | 952.8 | 811.1 | 903.1 | 972 | 211.1 | transistors, chain extracted |
+| swing_300 | vin=0.3 | ≥ 600 mV | 951.6 | 809.8 | 901.5 | 971 | 209.8 | transistors, chain extracted |
+| function_typical | vin=0.04 | ≤ 0 | 0 |  |  |  | 0 | transistors, chain extracted |
+| function_typical | vin=0.3 | ≤ 0 | 0 |  |  |  | 0 | transistors, chain extracted |
+| function | vin=0.04 | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
+| function | vin=0.3 | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
+| offset |  | ≤ 1.5 mV |  | 0.2178 | 0.1556 |  | 1.282 | transistors, chain extracted |
+| wake |  | ≤ 1000 ns | 520.3 | 660.4 | 580.4 | 500.2 | 339.6 | transistors, chain extracted |
+| power_active |  | ≤ 50 mW | 13.02 |  |  |  | 36.98 | transistors, chain extracted |
+| power_down |  | ≤ 2 uA | 0.007451 |  |  |  | 1.993 | transistors, chain extracted |
+| nic_loop_gain |  | ≤ 1 | 0.5885 | 0.5887 | 0.5916 | 0.573 | 0.4084 | transistors, chain extracted |
+| nic_latch |  | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
+| offset_loop_margin |  | ≥ 45 deg | 88.87 | 89.27 | 88.63 | 88.99 | 43.63 | transistors, chain extracted |
+| bias_startup |  | ≤ 300 ns | 161.5 | 263.8 | 202.8 | 127.9 | 36.15 | transistors, chain extracted |
+| model_jitter | vin=0.04 | ≤ 5 ps | 0.429 | 1.139 | 2.443 | 0.553 | 2.557 | model against transistors |
+| model_jitter | vin=0.3 | ≤ 5 ps | 2.351 | 3.295 | 2.707 | 1.096 | 1.705 | model against transistors |
+| sequencer_bench |  | ≤ 0 | 0 |  |  |  | 0 | RTL and gate netlist, Icarus |
+| sequencer_slack_slow |  | ≥ 0 ns | 0.6488 |  |  |  | 0.6488 | routed layout, OpenROAD |
+| sequencer_slack_fast |  | ≥ 0 ns | 0.1956 |  |  |  | 0.1956 | routed layout, OpenROAD |
+| sequencer_route |  | ≤ 0 | 0 |  |  |  | 0 | routed layout, OpenROAD |
+| wake_order |  | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
+| gain_cm | cm_shift=-0.1 | ≥ 28 dB | 38.99 | 38.29 | 38.93 | 39.45 | 10.29 | transistors, chain extracted |
+| gain_cm | cm_shift=0.1 | ≥ 28 dB | 39.07 | 38.45 | 39.14 | 39.53 | 10.45 | transistors, chain extracted |
+| bandwidth_cm | cm_shift=-0.1 | ≥ 1.6 GHz | 2.7 | 2.375 | 2.328 | 2.958 | 0.7283 | transistors, chain extracted |
+| bandwidth_cm | cm_shift=0.1 | ≥ 1.6 GHz | 2.7 | 2.375 | 2.329 | 2.956 | 0.7288 | transistors, chain extracted |
+| function_cm | cm_shift=-0.1 vin=0.04 | ≤ 0 |  | 0 |  |  | 0 | transistors, chain extracted |
+| headroom |  | ≥ 50 mV | 300.7 | 233.1 | 60.51 | 564.4 | 10.51 | transistors, chain extracted |
+| nic_cap_bias |  | ≥ 150 mV | 245.3 | 221 | 306.6 | 167.3 | 17.33 | transistors, chain extracted |
+| offset_data | vin=0.04 | ≤ 1.5 mV |  | 5.654 | 5.264 |  | -4.154 | transistors, chain extracted |
+| offset_data | vin=0.3 | ≤ 1.5 mV |  | 13.8 | 15.42 |  | -13.92 | transistors, chain extracted |
+| false_ready_fast |  | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
+| bias_trip_margin |  | ≥ 50 mV |  |  |  |  | not measured | transistors, la_bias schematic |
+| false_ready_slow |  | ≤ 0 | 972 | 0 | 587 | 582 | -972 | transistors, chain extracted |
+| loop_corner | vin=0.04 | ≤ 1 MHz | 0.6646 | 0.4602 | 0.5277 | 0.9118 | 0.0882 | model against transistors |
+| record_jitter | vin=0.04 | ≤ 30 ps |  | 32.1 | 36.64 |  | -6.639 | model |
+| record_jitter | vin=0.3 | ≤ 30 ps |  | 9.931 | 13.58 |  | 16.42 | model |
+| record_offset | vin=0.04 | ≤ 1.5 mV |  | 4.292 | 4.728 |  | -3.228 | model |
+| record_offset | vin=0.3 | ≤ 1.5 mV |  | 10.03 | 12.6 |  | -11.1 | model |
+<!-- end of results -->
+
+Rows that are not met, or whose parts are not built, are listed with their reasons in `signoff/pending` and under Limitations below.
+
+## Gain and bandwidth
+
+![Gain against frequency](plots/gain.png)
+
+The NICs lift both the gain and the bandwidth. Without them (the same core with its NIC instances left out, schematic only) the gain is about 9 dB lower, because each NIC's parallel resistor also presents a negative resistance at DC, and the bandwidth at tt falls from 2.7 to 1.8 GHz (ac bench, `gain_nonic_db` and `bw_nonic_ghz`). The offset loop sets the low-frequency corner (see Offset cancellation).
+
+## Data path
+
+![Eye at 40 mVppd](plots/eye.png)
+
+The eye above is the corner with the most jitter at 40 mVppd, two PRBS7 patterns after wake-up, from the link bench.
+
+![Model eye over the transistors'](plots/model_eye.png)
+
+The Python model is fitted at each corner to block simulations of the extracted chain, the buffer and the loop (see the README's Model section). On the same two PRBS7 patterns from the settled loop it gives the jitter within the model_jitter row's 5 ps of the transistors at every corner and input. Over 100 patterns it gives an eye opening of 816 to 979 mVppd and a bit-error estimate below 10^-1000 at 40 mVppd, from the .noise estimate of the input-referred noise (199 to 291 uV rms to 2 GHz) (the sign-off run of the working tree at commit 965e745).
+
+## Power-down and wake-up
+
+With en low every tail and bias current is off, the stage loads pull the follower gates to vdd and pfet pull-ups pull both outputs to vdd, so no follower conducts and the CDR sees both inputs high. The sequencer is held in reset and ready is low. The clock may be stopped.
+
+When en rises, the bias starts within the bias_startup row's time, bias_ok rises once the constant-gm current has passed its trip, and the sequencer releases its reset through a two-register synchroniser. It then holds the offset loop in fast settle (fast high) for 16 clocks and raises ready 2 clocks after fast falls. ready therefore rises on the 20th rising clock edge after bias_ok, and the wake row gives the time from en to ready with the output offset settled within 10%.
+
+![Wake-up](plots/wake.png)
+
+| Signal | Reset state | After release |
+|---|---|---|
+| fast | high | low after 18 clock edges (2 synchroniser edges and 16 counted) |
+| ready | low | high 2 edges after fast falls |
+
+## Supply ramp
+
+bias_ok is held low by a weak keeper at any supply below its trip, and a weak clamp holds ready low while bias_ok is low, so ready stays low during a supply ramp with en high until the bias has started. The trip compares two currents that both follow the bias, so it is not a supply monitor. bias_ok rises at 1.21 to 1.39 V of supply on a 20 us ramp (bias_trip bench, no mismatch), and on the 10 us ramp of the startup bench this comes before the constant-gm current is within 10% of its final value, and the false_ready_slow row is not met (see Limitations). The specification promises nothing below 1.62 V. **Hold en low until the supply is inside its range.** Over the range the bias current changes as follows (bias_trip bench, `signoff sim signoff/nic_la.toml bias_trip --samples 0 --at vdd=1.62,1.8,1.98`, unit probe at a typical tail drain):
+
+| Corner | vbn unit at 1.62 V (uA) | at 1.8 V | at 1.98 V | vbir unit at 1.62 V (uA) | at 1.8 V | at 1.98 V |
+|---|---|---|---|---|---|---|
+| tt | 46.5 | 48.8 | 50.6 | 41.7 | 43.1 | 45.5 |
+| ss_hot | 44.8 | 47.1 | 48.9 | 36.6 | 38.1 | 40.4 |
+| ss_cold | 29.6 | 31.0 | 32.2 | 36.0 | 36.7 | 37.4 |
+| ff_cold | 45.5 | 47.7 | 49.5 | 48.4 | 49.7 | 51.8 |
+
+## Offset cancellation
+
+The loop senses the swing stage's outputs through an RC low-pass (2.4 MOhm a side and 2.6 pF of MIM across the two sides, after 167 kOhm that stays in fast settle) and a gain stage, and a feedback pair injects the correction at the input stage's loads. In fast settle the 2.4 MOhm is shorted and the loop settles about fifteen times faster (loop bench: unity-gain frequency 0.47 to 0.93 MHz in normal mode and 6.8 to 13.7 MHz in fast settle). The residual input offset with no data is the offset row's figure. In normal mode the closed loop's low-frequency corner is 0.46 to 0.91 MHz (the sign-off run of the working tree at commit 965e745) over the four corners (loop_corner row, from the model's fit of the loop), so a run of seven equal bits droops by under 2%.
+
+Under limiting data the loop sees only the timing of the crossings, and it nulls the mean of the limited output. PRBS7's one-bit imbalance and mismatch of the limited levels shift that mean, so the loop settles to a residual input offset of several millivolts (offset_data row, not met). What the CDR sees of it is the duty cycle and jitter of the settled output, which the model's long record gives (model_record rows).
+
+## Layout
+
+![la_chain layout](la_chain_layout.png)
+
+The NIC chain, `la_chain`, is drawn by a Magic Tcl script with common-centroid input and NIC pairs with dummies, and passes DRC and LVS (`signoff run signoff/la_chain.toml`). Its extraction holds capacitance only. The buffer, the offset loop, the bias and the sequencer are not drawn yet.
+
+## Limitations
+
+The following rows are not met in the sign-off run of the working tree at commit 965e745, or not yet built, and are listed in `signoff/pending`:
+
+- bias_trip_margin: in 4 of 20 mismatch samples at ss_cold bias_ok never rises, so ready never rises. The current-ratio check in la_bias has too little margin against mismatch at ss_cold. This must be mended before the macro is used.
+- offset_data and record_offset: under limiting data the offset loop nulls the mean of the limited output, so the residual input offset is several millivolts (up to 15.4 mV at 300 mVppd). No loop gain meets the 1.5 mV row.
+- record_jitter: the model's long record gives up to 36.6 ps of jitter at 40 mVppd (ss_hot) from that residual offset, against 30 ps. More loop gain was tried in the model and did not help, because mismatch of the swing stage's limited levels dominates.
+- false_ready_slow: on a 10 us supply ramp with en high, ready rises before the bias current is within 10% of its final value at tt, ss_hot and ff_cold. Hold en low until the supply is inside its range.
+- The crossings in doc/crossings.md: tail headroom at ss with resistors and capacitors low, and NIC capacitor bias at ff with them high.
+- la_chain has no supply grid, and its loads are not common-centroid. Its extraction holds capacitance only, so the rails' drop is not in any figure.
+- The noise stretch row is missed at three corners (291 uV at ss_hot).
+- The sequencer's fast corner is timed with the kit's 1.95 V Liberty, the nearest to 1.98 V.
