@@ -29,7 +29,7 @@ Every transistor figure below is simulated with the NIC chain extracted from its
 
 <!-- results: written by doc/results.py -->
 
-From a whole `signoff run signoff/nic_la.toml -j 5` of the working tree at commit 965e745 (50 min beside other simulations, 225 min of CPU). It ended SIGNOFF FAIL only because bias_trip_margin gave no value in 4 ss_cold samples (a 20 us ramp then, a 100 us ramp since, see signoff/pending); every other miss is under a pending row, and the three planted faults were caught. The clean-clone CI run of the next commit was started but not seen to finish.
+The table is from a whole `signoff run signoff/nic_la.toml -j 5` of the working tree at commit 965e745 (/tmp/full1, beside other simulations). The clean-clone CI run of commit 6d81d7a, which changed only the bias_trip bench's ramp and the documents, then exited 0 in 1978 s on 8 cores with an empty HOME, over the 30-minute aim: la_chain SIGNOFF PASS, nic_la SIGNOFF OPEN with 29 of 34 spec items passed and every failure under a pending row (offset_data, bias_trip_margin, false_ready_slow, record_jitter, record_offset), all three planted faults caught, 168 tests passed.
 
 | Row | Condition | Limit | tt | ss_cold | ss_hot | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
