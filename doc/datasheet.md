@@ -120,7 +120,7 @@ When en rises, the bias starts within the bias_startup row's time, bias_ok rises
 
 ## Supply ramp
 
-bias_ok is held low by a weak keeper at any supply below its trip, and a weak clamp holds ready low while bias_ok is low, so ready stays low during a supply ramp with en high until the bias has started. The trip compares two currents that both follow the bias, so it is not a supply monitor. bias_ok rises at 1.21 to 1.39 V of supply on a 20 us ramp (bias_trip bench, no mismatch), and on the 10 us ramp of the startup bench this comes before the constant-gm current is within 10% of its final value, and the false_ready_slow row is not met (see Limitations). The specification promises nothing below 1.62 V. **Hold en low until the supply is inside its range.** Over the range the bias current changes as follows (bias_trip bench, `signoff sim signoff/nic_la.toml bias_trip --samples 0 --at vdd=1.62,1.8,1.98`, unit probe at a typical tail drain):
+bias_ok is held low by a weak keeper at any supply below its trip, and a weak clamp holds ready low while bias_ok is low, so ready stays low during a supply ramp with en high until the bias has started. The trip compares two currents that both follow the bias, so it is not a supply monitor. With no mismatch, bias_ok rose at 1.21 to 1.39 V of supply on the 20 us ramp that the bias_trip bench ran first (`signoff sim` at the four corners, `--samples 0`), and on the 10 us ramp of the startup bench this comes before the constant-gm current is within 10% of its final value, and the false_ready_slow row is not met (see Limitations). The specification promises nothing below 1.62 V. **Hold en low until the supply is inside its range.** Over the range the bias current changes as follows (bias_trip bench on its first 20 us ramp, `signoff sim signoff/nic_la.toml bias_trip --samples 0 --at vdd=1.62,1.8,1.98`, unit probe at a typical tail drain at the end of the ramp):
 
 | Corner | vbn unit at 1.62 V (uA) | at 1.8 V | at 1.98 V | vbir unit at 1.62 V (uA) | at 1.8 V | at 1.98 V |
 |---|---|---|---|---|---|---|

@@ -113,7 +113,7 @@ Under PRBS7 the mean of the limited output at zero input offset is not zero. The
 
 ## bias_ok trip read from a dc sweep
 
-The bias_trip bench swept the supply in `dc` through the detector, whose pull-down adds hysteresis. The sweep needed gmin stepping at many points and ngspice's transient fallback at some, took 16 to 60 s a run (about 2600 s of CPU for the 80 runs in CI), and read the trip low. With no mismatch it gave 1.069, 1.113, 1.019 and 1.031 V at tt, ss_hot, ff_cold and ss_cold, where a 20 us supply ramp gives 1.215, 1.264, 1.281 and 1.365 V (`signoff sim signoff/nic_la.toml bias_trip --samples 0`, both decks). A 100 us ramp gives the same trip at tt and ss_hot and 1.228 V at ss_cold, so the 20 us ramp reads the cold trip about 0.14 V late, which only lowers the margin. The bench now runs the 20 us ramp in about 2 s, and the bias_trip_margin row holds the trip read that way.
+The bias_trip bench swept the supply in `dc` through the detector, whose pull-down adds hysteresis. The sweep needed gmin stepping at many points and ngspice's transient fallback at some, took 16 to 60 s a run (about 2600 s of CPU for the 80 runs in CI), and read the trip low. With no mismatch it gave 1.069, 1.113, 1.019 and 1.031 V at tt, ss_hot, ff_cold and ss_cold, where a 20 us supply ramp gives 1.215, 1.264, 1.281 and 1.365 V (`signoff sim signoff/nic_la.toml bias_trip --samples 0`, both decks). A 100 us ramp gives the same trip at tt and ss_hot and 1.228 V at ss_cold, so the 20 us ramp reads the cold trip about 0.14 V late, which only lowers the margin. The bench now runs a 100 us ramp held at its end, about 1.5 s a run in the CI run of 6d81d7a, and the bias_trip_margin row holds the trip read that way. On that ramp some ss_cold samples never trip (see "bias_ok never rises in some ss_cold samples").
 
 ## CI time of the transient benches
 
