@@ -37,7 +37,7 @@ Every row of the specification and every project row is listed below at the four
 
 <!-- results: written by doc/results.py -->
 
-From a whole `signoff run signoff/nic_la.toml -j 5` of the working tree at commit 965e745 (50 min beside other simulations, 225 min of CPU). It ended SIGNOFF FAIL only because bias_trip_margin gave no value in 4 ss_cold samples (a 20 us ramp then, a 100 us ramp since, see signoff/pending); every other miss is under a pending row, and the three planted faults were caught. The clean-clone CI run of the next commit was started but not seen to finish.
+The table is from a whole `signoff run signoff/nic_la.toml -j 5` of the working tree at commit 965e745 (/tmp/full1). The clean-clone CI run of commit 6d81d7a, which changed only the bias_trip bench's ramp and the documents, exited 0 in 1978 s with nic_la SIGNOFF OPEN and every failure under a pending row.
 
 | Row | Condition | Limit | tt | ss_cold | ss_hot | ff_cold | Least margin | Circuit |
 |---|---|---|---|---|---|---|---|---|
