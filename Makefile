@@ -70,6 +70,7 @@ $(BUILD)/seq/la_seq.spice: $(BUILD)/seq/la_seq.json flow/spice_netlist.py
 # crossings outside CI: one run folder per crossing, the crossings side by
 # side, mismatch only where the offset row asks for it
 CROSSING_BENCHES := ac nic loop startup headroom wake
+CROSSING_SAMPLED := offset bias_trip
 CROSSINGS := ff_hot_low ss_rc_low ff_rc_high
 CROSSING_JOBS ?= 2
 
@@ -79,10 +80,10 @@ crossings: all
 	for corner in $(CROSSINGS); do \
 	  { signoff sim crossings/nic_la.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(CROSSING_JOBS) \
 	      --out $(BUILD)/crossings/$$corner > $(BUILD)/crossings.$$corner.log 2>&1; \
-	    signoff sim crossings/nic_la.toml offset --corner $$corner --samples 20 -j $(CROSSING_JOBS) \
-	      --out $(BUILD)/crossings/$$corner.offset > $(BUILD)/crossings.$$corner.offset.log 2>&1; } & \
+	    signoff sim crossings/nic_la.toml $(CROSSING_SAMPLED) --corner $$corner --samples 20 -j $(CROSSING_JOBS) \
+	      --out $(BUILD)/crossings/$$corner.mismatch > $(BUILD)/crossings.$$corner.mismatch.log 2>&1; } & \
 	done; wait
-	python3 crossings/table.py doc/crossings.md $(CROSSING_BENCHES) offset
+	python3 crossings/table.py doc/crossings.md $(CROSSING_BENCHES) $(CROSSING_SAMPLED)
 
 .PHONY: deps signoff test
 deps:
@@ -135,3 +136,11 @@ datasheet-plots:
 .PHONY: flow
 flow:
 	python3 flow/flow_bench.py $(BUILD)/flow
+
+# the bias_ok trip over 200 mismatch samples at ss_hot and ss_cold, outside CI;
+# a sample in which bias_ok never rises shows as a run whose trip measure found nothing
+.PHONY: bias-trip-tail
+bias-trip-tail: all
+	signoff sim signoff/nic_la.toml bias_trip --corner ss_hot,ss_cold --samples 200 \
+	    --out $(BUILD)/bias_trip_tail > $(BUILD)/bias_trip_tail.log 2>&1 || true
+	tail -n 6 $(BUILD)/bias_trip_tail.log

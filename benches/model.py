@@ -2,7 +2,8 @@
 and one transistor eye of the chain, buffer and loop to hold it against.
 
 With --record it runs the model's long record for one mismatch sample instead, from the
-sample's raw input offset, and runs no transistor eye.
+sample's raw input offset, at both ends of the input range, and runs no transistor eye.
+With --loop it prints only the offset loop's corner from the fitted model.
 """
 
 import argparse
@@ -36,6 +37,7 @@ NOISE_START = 1e6
 INPUT_SWEEP = (0.0, 832e-9)
 GATE_SWEEP = (852e-9, 1152e-9)
 LONG_PATTERNS = 100
+RECORD_AMPLITUDES = (0.04, 0.3)
 EYE_START = 2e-9
 EYE_PATTERNS = 2
 NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
@@ -274,14 +276,15 @@ def circuit(netlist):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--record", action="store_true", help="long record of one mismatch sample, no transistor eye")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--record", action="store_true", help="long record of one mismatch sample, no transistor eye")
+    modes.add_argument("--loop", action="store_true", help="the offset loop's corner only")
     options = parser.parse_args()
 
     try:
         folder = Path(setting("SIGNOFF_DIR"))
         netlist = setting("SIGNOFF_NETLIST")
         fields = {"header": setting("SIGNOFF_HEADER"), "netlist": netlist, "root": ROOT}
-        vin = float(setting("SIGNOFF_VIN"))
         print("circuit: la_chain from its %s, la_outbuf, la_offset and la_bias from their schematics" % circuit(netlist),
               flush=True)
 
@@ -290,17 +293,32 @@ def main():
         model, fits, figures = build_model(read_blocks(folder))
         write_parameters(folder / "model_parameters.txt", model, fits, figures)
         write_curves(folder / "model_curves.txt", model)
+
+        if options.loop:
+            print("loop_corner_mhz = %.4f" % (loop_corner(model.loop) / 1e6))
+            return 0
+
+        if options.record:
+            records = {}
+            for amplitude in RECORD_AMPLITUDES:
+                record = long_record(model, amplitude, LONG_PATTERNS)
+                if record.errors:
+                    raise BenchError("the model's long record at %g V has %d bit errors" % (amplitude, record.errors))
+                records[amplitude] = record
+                name = "%d" % round(amplitude * 1e3)
+                print("record_jitter_%s_ps = %.3f" % (name, record.jitter_ps))
+                print("record_offset_%s_mv = %.4f" % (name, abs(record.residual_offset * 1e3)))
+                print("record_pwd_%s_ps = %.3f" % (name, abs(record.pwd_ps)))
+                print("record_drift_%s_uv = %.3f" % (name, record.drift_uv))
+            print("record_jitter_ps = %.3f" % max(record.jitter_ps for record in records.values()))
+            print("record_offset_mv = %.4f" % max(abs(record.residual_offset * 1e3) for record in records.values()))
+            print("record_raw_offset_mv = %.4f" % (model.offset * 1e3))
+            return 0
+
+        vin = float(setting("SIGNOFF_VIN"))
         record = long_record(model, vin, LONG_PATTERNS)
         if record.errors:
             raise BenchError("the model's long record has %d bit errors" % record.errors)
-
-        if options.record:
-            print("record_jitter_ps = %.3f" % record.jitter_ps)
-            print("record_offset_mv = %.4f" % abs(record.residual_offset * 1e3))
-            print("record_pwd_ps = %.3f" % abs(record.pwd_ps))
-            print("record_raw_offset_mv = %.4f" % (model.offset * 1e3))
-            print("record_drift_uv = %.3f" % record.drift_uv)
-            return 0
 
         print("estimate: the noise is from .noise at the operating point, since ngspice's devices are silent in transient")
         linear = model.linear()

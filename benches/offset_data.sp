@@ -8,9 +8,10 @@ vss vss 0 0
 ven en 0 {vdd}
 vfast fast 0 0
 
-* tia model: prbs7 at vin plus a differential offset
+* tia model: prbs7 plus a differential offset; the control block sets the
+* amplitude
 vcm cm 0 {vdd - 0.4}
-edata dsum doff data 0 {vin}
+edata dsum doff data 0 0.3
 voff doff 0 dc 0
 xtia inp inn dsum 0 cm tia_model
 
@@ -73,32 +74,38 @@ set idle_mean = "$&idle_mean"
 set null_v = "$&null_guess"
 
 * data from 0.5 ns, offset +2 mV for the first measured pattern and -2 mV
-* for the second; each window is one whole pattern after the chain has settled
+* for the second; each window is one whole pattern after the chain has settled.
+* Steps of up to 40 ps read the window means within 1% of 20 ps steps.
 let bits = @vdata[coeffs]
 let index = vector(length(bits))
 let even = 1 - (index - 2 * floor(index / 2))
 let shifted = bits - 1.0995u * even
 alter @vdata[pwl] = shifted
 alter @voff[pwl] = [ 0 2m 55.5n 2m 55.6n -2m 200n -2m ]
-tran 20p 111.4n 0 20p
-let vd = v(senp) - v(senn)
-meas tran data_high avg vd from=4.5n to=55.3n
-meas tran data_low avg vd from=60.6n to=111.4n
-let slope_data = (data_high - data_low) / 4m
-let slope_idle = $slope_idle
-let reduction = slope_idle / slope_data
-let t_data = $t_idle / reduction
-set t_data = "$&t_data"
+
+* both amplitudes in one run, so that the operating point, the loop gain and
+* the raw offset below are found once
+foreach amplitude 40 300
+  alter @edata[gain] = $amplitude * 1m
+  tran 40p 111.4n 0 40p
+  let vd = v(senp) - v(senn)
+  meas tran data_high avg vd from=4.5n to=55.3n
+  meas tran data_low avg vd from=60.6n to=111.4n
+  let slope_data = (data_high - data_low) / 4m
+  let reduction = $slope_idle / slope_data
+  let t_data = $t_idle / reduction
 
 * input offset that the closed loop adds under data to null the sensed mean;
 * pattern imbalance and mismatch of the limited levels set it. The windows sit
 * around the idle closed-loop offset, idle_mean / slope_idle, which is taken
 * out so that the raw offset is not counted twice.
-let data_mean = (data_high + data_low) / 2 - $idle_mean / reduction
-let shift = -data_mean / slope_data
-let shift_mv = shift * t_data / (1 + t_data) * 1e3
-set shift_mv = "$&shift_mv"
-print slope_idle slope_data reduction data_mean
+  let data_mean = (data_high + data_low) / 2 - $idle_mean / reduction
+  let shift = -data_mean / slope_data
+  let shift_mv = shift * t_data / (1 + t_data) * 1e3
+  set t_data_$amplitude = "$&t_data"
+  set shift_mv_$amplitude = "$&shift_mv"
+  print slope_data reduction data_mean
+end
 
 * raw input offset: both gates at their common mode, the input offset that
 * nulls the sensed output found by newton steps from the linear estimate; a
@@ -122,9 +129,13 @@ if abs($null_error) > 100u
 end
 let raw_mv = -$null_v * 1e3
 let t_idle = $t_idle
-let t_data = $t_data
-let shift_mv = $shift_mv
-let residual_mv = abs(raw_mv) / (1 + t_data) + abs(shift_mv)
-print t_idle t_data raw_mv shift_mv residual_mv
+let t_data_40 = $t_data_40
+let t_data_300 = $t_data_300
+let shift_40_mv = $shift_mv_40
+let shift_300_mv = $shift_mv_300
+let residual_40_mv = abs(raw_mv) / (1 + t_data_40) + abs(shift_40_mv)
+let residual_300_mv = abs(raw_mv) / (1 + t_data_300) + abs(shift_300_mv)
+let residual_mv = (residual_40_mv gt residual_300_mv) * residual_40_mv + (residual_40_mv le residual_300_mv) * residual_300_mv
+print t_idle t_data_40 t_data_300 raw_mv shift_40_mv shift_300_mv residual_40_mv residual_300_mv residual_mv
 .endc
 .end

@@ -48,7 +48,7 @@ def main(benches, out):
     missed = []
     for corner in corners:
         rows = []
-        for run in (corner["name"], corner["name"] + ".offset"):
+        for run in (corner["name"], corner["name"] + ".mismatch"):
             table = RUNS / run / "spec" / "table.md"
             if not table.exists():
                 sys.exit(f"no run at {corner['name']}: {table} is missing")

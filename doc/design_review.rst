@@ -356,8 +356,12 @@ and one copy of it was simulated with the drawn rails' resistance added.
      - moderate
      - Size the check for at least 4.5 sigma and run 200 samples at ss_hot
        once outside CI.
-     - Not built yet, listed as pending (servo_check_sigma). The
-       bias_trip_margin row covers twenty samples at each corner.
+     - Sized by Pelgrom's law with coefficients read from the kit's
+       mismatch draws: the servo check now compares 1.35 times the servo
+       load's share of its tail, 5.0 sigma, with the calculation beside the
+       devices and in the design notes. ``make bias-trip-tail`` ran 200
+       samples at ss_hot and 200 at ss_cold, and bias_ok rose in every one.
+       The bias_trip_margin row covers twenty samples at each corner in CI.
    * - DC-4
      - Under limiting data the loop nulls the mean of the limited output,
        and PRBS7's one-bit imbalance alone needs about T_b/64 of edge shift,
@@ -381,3 +385,30 @@ and one copy of it was simulated with the drawn rails' resistance added.
        supply is inside its range.
      - Project row false_ready_slow, unmet with its recorded attempts, and
        the datasheet.
+   * - DC-6
+     - The design notes gave the bias_ok trip as 0.875 to 0.950 of the final
+       current on the enable step. The CI run of 6d81d7a printed 0.70 to 0.92,
+       and 0.62 to 0.89 on the 10 us ramp.
+     - minor
+     - The note now gives the figures of a named run and says what sets
+       their spread (the core's rise against the vbn line).
+     - The startup bench, which prints trip_fraction at every corner.
+   * - DC-7
+     - The bias_trip bench swept the supply in ``dc`` through a detector
+       with hysteresis. 26 of its 80 runs needed ngspice's transient
+       fallback, and the sweep read the trip 0.15 to 0.33 V low.
+     - moderate
+     - A 100 us supply ramp held at its end, with the same row.
+     - Project row bias_trip_margin.
+   * - DC-8
+     - Found by the ramp of DC-7: in 4 of 20 samples at ss_cold bias_ok never
+       rose, so ready never rose. The ratio check was sized by width alone,
+       and the kit's model gives a single-finger nfet and a four-finger pfet
+       of other widths currents far from their share, so its 13% margin was
+       1.7% with no mismatch.
+     - serious
+     - The ratio is now 1.32 in the simulated currents at ss_cold, not in
+       the widths, with devices large enough for 7.5 sigma and without so
+       much gate on vp that the bias settles late.
+     - Project row bias_trip_margin at every corner with twenty samples,
+       and ``make bias-trip-tail`` (400 samples).

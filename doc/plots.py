@@ -31,7 +31,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from nicla import prbs
 from nicla.eye import measure_link
 from nicla.settle import measure_wake
-from nicla.waveform import WaveformError, read_wrdata
+from nicla.waveform import WaveformError, read_columns, read_wrdata
 from wake_post import CLOCK_PERIOD, EN_RISE, END as WAKE_END, RAMP_START, RAMP_TARGET, RAMP_TIME
 
 CONFIG = ROOT / "signoff" / "nic_la.toml"
@@ -63,49 +63,15 @@ def corner_supplies(config=CONFIG):
 
 
 def read_ac(path, names, min_end=AC_STOP):
-    """Columns of an ac wrdata file whose scale is frequency.
-
-    The checks are those of read_wrdata: every row full and finite, the scale
-    rising, and the sweep reaching min_end.
-    """
+    """Columns of an ac wrdata file whose scale is frequency, reaching min_end."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise PlotError("cannot read %s: %s" % (path, error)) from error
-    if not lines:
-        raise PlotError("%s is empty" % path)
-    header = [item.lower() for item in lines[0].split()]
-    if not header or header[0] != "frequency":
-        raise PlotError("%s has no frequency header" % path)
-    for name in names:
-        if name.lower() not in header:
-            raise PlotError("%s has no column %s" % (path, name))
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise PlotError("%s line %d has %d fields, expected %d" % (path, number, len(fields), len(header)))
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise PlotError("%s line %d is not numeric" % (path, number)) from error
-        if not all(math.isfinite(value) for value in values):
-            raise PlotError("%s line %d is not finite" % (path, number))
-        rows.append(values)
-    if len(rows) < 2:
-        raise PlotError("%s holds fewer than two points" % path)
-
-    data = np.array(rows)
-    frequency = data[:, 0]
-    if np.any(np.diff(frequency) <= 0):
-        raise PlotError("%s: frequency does not rise" % path)
+        curve = read_columns(path, "frequency", names)
+    except WaveformError as error:
+        raise PlotError(str(error)) from error
+    frequency = curve["frequency"]
     if frequency[-1] < min_end * (1 - 1e-6):
         raise PlotError("%s ends at %.4g Hz, before %.4g Hz" % (path, frequency[-1], min_end))
-    result = {"frequency": frequency}
-    for name in names:
-        result[name] = data[:, header.index(name.lower())]
-    return result
+    return curve
 
 
 def read_row(folder, row):

@@ -104,6 +104,7 @@ SOURCES = {
     "bias_trip": "transistors, la_bias schematic",
     "model": "model against transistors",
     "model_record": "model",
+    "model_loop": "model",
     "sequencer": "RTL and gate netlist, Icarus",
     "flow": "routed layout, OpenROAD",
 }

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from nicla.model import Curve, Doublet, FirstOrder, SecondOrder
-from nicla.waveform import WaveformError
+from nicla.waveform import WaveformError, read_columns
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -15,54 +15,17 @@ PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 def read_table(path, names, scale, first=None, last=None, rows=None, tolerance=1e-6):
     """Columns of a wrdata file over any scale (frequency, v-sweep).
 
-    The header must name the scale and every column, each row must hold one
-    finite number per column, and the scale must run from first to last (to
-    within tolerance of their size) in exactly rows rows where these are given.
-    Anything else is an error, never a short result.
+    The checks are those of read_columns, and the scale must run from first to
+    last (to within tolerance of their size) in exactly rows rows where these
+    are given.
     """
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise WaveformError("cannot read %s: %s" % (path, error)) from error
-    if not lines:
-        raise WaveformError("%s is empty" % path)
-
-    header = [item.lower() for item in lines[0].split()]
-    if not header or header[0] != scale.lower():
-        raise WaveformError("%s does not start with the scale %s" % (path, scale))
-    for name in names:
-        if name.lower() not in header:
-            raise WaveformError("%s has no column %s (header: %s)" % (path, name, " ".join(header)))
-
-    values = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise WaveformError("%s line %d has %d fields, expected %d" % (path, number, len(fields), len(header)))
-        try:
-            row = [float(field) for field in fields]
-        except ValueError as error:
-            raise WaveformError("%s line %d is not numeric" % (path, number)) from error
-        if not all(math.isfinite(value) for value in row):
-            raise WaveformError("%s line %d is not finite" % (path, number))
-        values.append(row)
-    if len(values) < 2:
-        raise WaveformError("%s holds fewer than two points" % path)
-
-    data = np.array(values)
-    axis = data[:, 0]
-    if np.any(np.diff(axis) <= 0):
-        raise WaveformError("%s: %s does not rise" % (path, scale))
+    table = read_columns(path, scale, names)
+    axis = table[scale]
     if rows is not None and len(axis) != rows:
         raise WaveformError("%s holds %d rows, expected %d" % (path, len(axis), rows))
     for label, expected, found in (("starts", first, axis[0]), ("ends", last, axis[-1])):
         if expected is not None and abs(found - expected) > tolerance * max(abs(expected), 1e-3):
             raise WaveformError("%s %s at %.6g, expected %.6g" % (path, label, found, expected))
-
-    table = {scale: axis}
-    for name in names:
-        table[name] = data[:, header.index(name.lower())]
     return table
 
 

@@ -742,9 +742,9 @@ C {devices/lab_pin.sym} 1240 2290 0 1 {name=l206 sig_type=std_logic lab=vg}
 T {loop compensation} 1280 2280 0 0 0.2 0.2 {}
 T {bias_ok detector} 0 2520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 2600 0 0 {name=MDP1
-W=17.2
+W=25
 L=2
-nf=4
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -756,7 +756,7 @@ C {devices/lab_pin.sym} 20 2600 0 0 {name=l301 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 60 2570 0 1 {name=l302 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 60 2630 0 1 {name=l303 sig_type=std_logic lab=dp1}
 C {devices/lab_pin.sym} 60 2600 0 1 {name=l304 sig_type=std_logic lab=vdd}
-T {0.86 of a core unit} 80 2620 0 0 0.2 0.2 {}
+T {1.23 core units, fingers of MP2} 80 2620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 2600 0 0 {name=MCP1
 W=4
 L=0.35
@@ -804,7 +804,22 @@ C {devices/lab_pin.sym} 620 2600 0 0 {name=l313 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 660 2570 0 1 {name=l314 sig_type=std_logic lab=dn1}
 C {devices/lab_pin.sym} 660 2630 0 1 {name=l315 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 2600 0 1 {name=l316 sig_type=std_logic lab=vss}
-T {one vbn unit} 680 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 2600 0 0 {name=MDN1B
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2600 0 0 {name=l955 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1660 2570 0 1 {name=l956 sig_type=std_logic lab=dn1}
+C {devices/lab_pin.sym} 1660 2630 0 1 {name=l957 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 2600 0 1 {name=l958 sig_type=std_logic lab=vss}
+T {two vbn units, 1.63 core units at ss_cold} 680 2620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 2600 0 0 {name=MDH
 W=0.42
 L=1
@@ -820,7 +835,7 @@ C {devices/lab_pin.sym} 820 2600 0 0 {name=l317 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 860 2570 0 1 {name=l318 sig_type=std_logic lab=dh}
 C {devices/lab_pin.sym} 860 2630 0 1 {name=l319 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 2600 0 1 {name=l320 sig_type=std_logic lab=vss}
-T {about 0.1 unit} 880 2620 0 0 0.2 0.2 {}
+T {about 0.1 of the pair} 880 2620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 2600 0 0 {name=MDHS
 W=0.42
 L=0.15
@@ -873,7 +888,7 @@ C {devices/lab_pin.sym} 40 2750 0 1 {name=l333 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 40 2810 0 1 {name=l334 sig_type=std_logic lab=zn}
 T {zn follows a fast ramp} 80 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 2780 0 0 {name=MDP2
-W=4.6
+W=5.4
 L=2
 nf=1
 mult=1
@@ -887,7 +902,7 @@ C {devices/lab_pin.sym} 220 2780 0 0 {name=l335 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 260 2750 0 1 {name=l336 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 260 2810 0 1 {name=l337 sig_type=std_logic lab=dp2}
 C {devices/lab_pin.sym} 260 2780 0 1 {name=l338 sig_type=std_logic lab=vdd}
-T {trips at 0.57 of the servo tail} 280 2800 0 0 0.2 0.2 {}
+T {trips at 0.67 of MT} 280 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 2780 0 0 {name=MCP2
 W=2
 L=0.35
@@ -1132,3 +1147,10 @@ C {devices/opin.sym} -300 120 0 0 {name=p4 lab=vbn}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=vbir}
 C {devices/opin.sym} -300 200 0 0 {name=p6 lab=bias_ok}
 C {devices/opin.sym} -300 240 0 0 {name=p7 lab=hold}
+T {second vbn unit} 1680 2620 0 0 0.2 0.2 {}
+T {mismatch by Pelgrom's law, sigma(dI/I) = A_I / sqrt(W L), A_I from 60 kit mismatch draws at ss_cold:
+nfet_01v8 L=0.5 4.1 %um, nfet_01v8 L=1 5.0 %um, pfet_01v8_lvt L=2 6.0 %um
+ratio check, 1.32 at ss_cold: MDN1+MDN1B 2.9% against MN3 2.0%, MDP1 0.84% against MP3 0.48%,
+  sigma 3.7%, margin ln(1.32) = 27.8% = 7.5 sigma
+servo check, 1.35: MDN2 and MLA 3.5% each, the MLA/MLB split 2.5%, MDP2 1.8% and MT 1.5%,
+  sigma 6.0%, margin ln(1.35) = 30.0% = 5.0 sigma} 1880 2520 0 0 0.2 0.2 {}

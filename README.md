@@ -17,7 +17,7 @@ The NIC chain (the input stage, the four NIC stages and their NICs) is drawn as 
 
 ## Model
 
-`nicla/model.py` is a behavioural model of the macro, fitted at each corner to block simulations of the transistors. The input network is the TIA model's 200 ohm and 250 fF with the input stage's own capacitance. Each stage is a static limiting curve, taken from a slow ramp of the chain with the offset loop held open, ahead of its linear dynamics, fitted to the AC response between the labelled nodes of the extracted chain (a single pole for the input stage and the buffer, a second-order section with a pole-zero doublet for each NIC stage). The offset loop is the feedback of its fitted return ratio. Input-referred noise comes from .noise and offset from the offset bench's method. The command bench `model` (`benches/model.py`) runs these simulations, one transistor eye of the chain, buffer and loop from their settled operating point, and the model on the same two PRBS7 patterns, and prints the difference in jitter, the model's eye over 100 patterns, its bit-error estimate and the loop's low-frequency corner. The bench `model_record` runs the model alone over 100 patterns with the loop settled under data from each mismatch sample's raw input offset.
+`nicla/model.py` is a behavioural model of the macro, fitted at each corner to block simulations of the transistors. The input network is the TIA model's 200 ohm and 250 fF with the input stage's own capacitance. Each stage is a static limiting curve, taken from a slow ramp of the chain with the offset loop held open, ahead of its linear dynamics, fitted to the AC response between the labelled nodes of the extracted chain (a single pole for the input stage and the buffer, a second-order section with a pole-zero doublet for each NIC stage). The offset loop is the feedback of its fitted return ratio. Input-referred noise comes from .noise and offset from the offset bench's method. The command bench `model` (`benches/model.py`) runs these simulations, one transistor eye of the chain, buffer and loop from their settled operating point, and the model on the same two PRBS7 patterns, and prints the difference in jitter, the model's eye over 100 patterns, its bit-error estimate and the loop's low-frequency corner. The bench `model_record` runs the model alone over 100 patterns at 40 and 300 mVppd with the loop settled under data from each mismatch sample's raw input offset, and `model_loop` prints only the loop's corner, for the loop_corner row.
 
 ## Sequencer
 

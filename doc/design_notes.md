@@ -48,7 +48,9 @@ During a supply ramp with en high, the bias detector's nodes floated, and bias_o
 
 ## Detector trip with no gain
 
-With the mirror pair compared at a ratio of 0.9 and no cascodes, channel-length modulation left the comparison node at mid-supply, and bias_ok never rose at ss_cold or ss_hot. Cascodes gated from the rail now hold the mirror drains near their diodes' voltages, one vbn unit is compared with 0.86 of a core unit, and a pull-down of 0.1 unit switched in by bias_ok adds hysteresis. The startup bench prints the trip at 0.875 to 0.950 of the final current on the enable step.
+With the mirror pair compared at a ratio of 0.9 and no cascodes, channel-length modulation left the comparison node at mid-supply, and bias_ok never rose at ss_cold or ss_hot. Cascodes gated from the rail now hold the mirror drains near their diodes' voltages, and a pull-down of about a tenth of the pair, switched in by bias_ok, adds hysteresis. The sizes of the compared mirrors are in "Detector sizing against mismatch".
+
+Both compared currents follow the constant-gm core, so on an enable step the check passes once the vbn line has caught up with the core, not once the core has reached its final current. The trip therefore falls at very different fractions of the final current. With the resized detector, the startup bench prints 0.27 (tt), 0.85 (ss_cold), 0.40 (ss_hot) and 0.31 (ff_cold) on the enable step, and 0.49 to 0.86 of the final vbn current on the 10 us ramp (`signoff sim signoff/nic_la.toml startup` at the four corners). The earlier detector gave 0.70 to 0.92 in the CI run of 6d81d7a, and an earlier note gave 0.875 to 0.950, which no CI run repeated. The spread is set by how fast the core rises against the vbn line. At ss_cold the core's pfet mirrors are slow to turn on and the line keeps up, while at tt and ff_cold the line lags the core most while it rises. The sequencer's count after bias_ok covers the rest of the settling, and no wake-up case raises ready early (false_ready_fast is 0 at every corner).
 
 ## Keeper stack and the initial operating point
 
@@ -111,6 +113,8 @@ The bench's open-loop dc sweep of the input offset (401 points) needed gmin step
 
 Under PRBS7 the mean of the limited output at zero input offset is not zero. The pattern has 64 ones to 63 zeros, and the limited levels of a mismatch sample differ. Referred to the input through the data slope this is 0.03 to 5.7 mV at 40 mVppd and 1 to 45 mV at 300 mVppd over the twenty samples at ss_cold and ss_hot. A loop that nulls the sensed mean adds that shift in full as its gain grows and keeps the raw offset as its gain falls, so the worst sample can never be better than the smaller of the two. With the committed loop the worst sample leaves 5.6 and 14.0 mV at ss_cold and 5.2 and 15.5 mV at ss_hot (40 and 300 mVppd, `signoff sim signoff/nic_la.toml offset_data --samples 20`). Rescaling each sample's loop gain over these figures gives no better than 5.0 and 8.8 mV, and gain after the filter gave 4.6 mV at ss_cold and 40 mVppd. Even a linear sensing node keeps 1.18 mV of imbalance shift at 300 mVppd. The row stays open.
 
+The model's long record (record_jitter and record_offset) misses for the same reason, with the residual offset setting up to 31 ps of pulse-width distortion at 40 mVppd. Two loop variants with about seven times the committed loop's gain were taken through the model's long record on copies of la_offset, and neither lowered the worst samples, because the mismatch of the swing stage's limited levels, not the loop gain, sets the residual. Those runs were not kept. A loop that nulls against the midpoint of the sensed high and low levels, rather than their mean, is the change that the model points to, and it is not built.
+
 ## bias_ok trip read from a dc sweep
 
 The bias_trip bench swept the supply in `dc` through the detector, whose pull-down adds hysteresis. The sweep needed gmin stepping at many points and ngspice's transient fallback at some, took 16 to 60 s a run (about 2600 s of CPU for the 80 runs in CI), and read the trip low. With no mismatch it gave 1.069, 1.113, 1.019 and 1.031 V at tt, ss_hot, ff_cold and ss_cold, where a 20 us supply ramp gives 1.215, 1.264, 1.281 and 1.365 V (`signoff sim signoff/nic_la.toml bias_trip --samples 0`, both decks). A 100 us ramp gives the same trip at tt and ss_hot and 1.228 V at ss_cold, so the 20 us ramp reads the cold trip about 0.14 V late, which only lowers the margin. The bench now runs a 100 us ramp held at its end, about 1.5 s a run in the CI run of 6d81d7a, and the bias_trip_margin row holds the trip read that way. On that ramp some ss_cold samples never trip (see "bias_ok never rises in some ss_cold samples").
@@ -118,6 +122,8 @@ The bias_trip bench swept the supply in `dc` through the detector, whose pull-do
 ## CI time of the transient benches
 
 The clean-clone CI run took about 35 minutes, over its 30-minute aim. A whole `signoff run signoff/nic_la.toml` here took 32.8 minutes of wall time and 225 minutes of CPU, of which the link bench took about 4300 s (eight runs of 6 to 9 minutes), startup 2200 s, offset_data and bias_trip about 2700 s each and wake 1450 s. The bias_trip bench now runs a supply ramp (see "bias_ok trip read from a dc sweep"). The transient benches now use ngspice's KLU solver. At tt the link run at 40 mVppd took 305 s against 367 s and the wake and startup runs 628 s against 837 s of CPU, with every printed figure equal to the last digit (`signoff sim` with both decks). KLU is not used for .noise, which it breaks.
+
+The CI run of 6d81d7a still took 1978 s, with 1783 s in the nic_la spec check and about 14,000 s of its CPU spread evenly over the eight cores. The largest shares were offset_data (80 runs, 3500 s), link (3300 s) and startup (2150 s). In the link bench the wake-up to 1.1 us takes 71 s of a 416 s run at tt, so the data window's 10 ps steps set its time, and it is left as it is. offset_data and model_record now run both input amplitudes in one run, so the operating point, the loop gain, the raw offset and the block simulations are found once per sample, and their rows hold the worse of the two amplitudes. offset_data's transients now step at up to 40 ps. At ss_cold with no mismatch this gives 0.895 and 2.487 mV of residual at 40 and 300 mVppd against 0.890 and 2.466 mV with 20 ps steps, in 67 s against 104 s for the two runs (`signoff sim signoff/nic_la.toml offset_data`, both decks). The loop_corner row now comes from a bench of its own, `model_loop`, which builds the model and prints the corner without the transistor eye, so the planted filter fault reruns about 18 s a corner instead of the model bench's two minutes.
 
 ## Offset loop corner at ff_cold
 
@@ -133,4 +139,27 @@ A dc sweep of the chain with the loop held open costs about 60 Newton iterations
 
 ## bias_ok never rises in some ss_cold samples
 
-With the supply ramp in place of the dc sweep, 4 of the 20 mismatch samples at ss_cold (samples 1, 2, 10 and 14) never raise bias_ok, on a 100 us ramp or on an enable step with the supply held at 1.62 V (`signoff sim signoff/nic_la.toml bias_trip --corner ss_cold,ss_hot`). In sample 1 the current-ratio check's node zn rests at 0.82 V, where it holds bias_ok low, while the servo check has passed. That check compares one vbn unit (an nfet of W = 2, L = 0.5) with 0.86 of a core unit, a margin of about 13%, and mismatch of that nfet against the vbn diode exceeds it at ss_cold. The dc sweep had read a trip in every sample. Such a sample never raises ready. It is not mended yet: the check needs more area, or more margin, after which wake, false_ready_fast and false_ready_slow must be run again.
+With the supply ramp in place of the dc sweep, 4 of the 20 mismatch samples at ss_cold (samples 1, 2, 10 and 14) never raised bias_ok, on a 100 us ramp or on an enable step with the supply held at 1.62 V (`signoff sim signoff/nic_la.toml bias_trip --corner ss_cold,ss_hot`). The ratio check compared one nfet of W = 2, L = 0.5 on vbn with a pfet of W = 17.2 on vp, sized as 0.86 of a core unit by width alone. At ss_cold with no mismatch the two currents were 30.8 and 31.3 uA, a margin of 1.7% instead of 13%. The model gives a W = 2 single-finger nfet 15% less current per finger than the four-finger vbn diode beside it at the same bias, and the four-finger pfet of W = 17.2 less than its share of the core's W = 20 mirror, so neither copy matched its reference. The keeper's current then decided the samples. See "Detector sizing against mismatch" for the fix.
+
+## Detector sizing against mismatch
+
+Both checks in the detector are now sized by Pelgrom's law, sigma(dI/I) = A_I / sqrt(W L) for one device. A_I was read from 60 mismatch draws of single devices at their operating points at ss_cold: 4.1 %um for nfet_01v8 at L = 0.5, 5.0 %um at L = 1 and 6.0 %um for pfet_01v8_lvt at L = 2. The ratio check compares two vbn units (two W = 2 instances, 1.63 core units at ss_cold) with MDP1, five 5 um fingers of the core's mirror at L = 2 (1.23 core units), a ratio of 1.32:
+
+| Ratio check | sigma |
+|---|---|
+| MDN1 and MDN1B against the vbn diode MN3 | 2.9% and 2.0% |
+| MDP1 against MP3, both on vp | 0.84% and 0.48% |
+| total | 3.7% |
+
+Its margin is ln(1.32) = 27.8%, or 7.5 sigma. The servo check compares MDN2, a copy of the servo's load MLA, with MDP2, a pfet of W = 5.4 beside the servo's tail MT (W = 8), which passes while MLA carries less than 0.67 of that tail. At balance that is a ratio of 1.35:
+
+| Servo check | sigma |
+|---|---|
+| MDN2 against MLA | 3.5% each |
+| the split of the tail between MLA and MLB | 2.5% |
+| MDP2 against the servo tail MT | 1.8% and 1.5% |
+| total | 6.0% |
+
+Its margin is ln(1.35) = 30%, or 5.0 sigma. The old servo check compared 0.23 of a core unit with 0.20 (about 2.5 sigma). A copy of the vbn diode itself (W = 8, four fingers) was tried first for the ratio check, with 13 of MP3's 16 fingers against it, which gave 7 sigma. Its pfet added 93 um² of gate to vp, which slowed the core enough that the bias settled in 346 ns at ss_cold against the 300 ns of the bias_startup row. The sizes in the table add 17 um² to vp. Bias settling is now 134 to 278 ns over the four corners, wake-up 480 to 660 ns, and false_ready_fast is 0 at every corner (`signoff sim signoff/nic_la.toml wake startup`).
+
+Every one of 200 mismatch samples at ss_hot and 200 at ss_cold raises bias_ok on the 100 us ramp, at 0.80 to 0.95 V and 1.21 to 1.25 V of supply (`make bias-trip-tail`, which runs both corners). The 20 samples at each of the four corners give a least margin of 384 mV against the bias_trip_margin row's 50 mV.
