@@ -338,8 +338,12 @@ and one copy of it was simulated with the drawn rails' resistance added.
      - Upper-metal straps over every column, edge rails and wide ports at
        both ends, each rail sized for at most 5 mV of drop and for the
        kit's electromigration limit at 85 C.
-     - Not built yet, listed as pending (supply_grid). CI extracts
-       capacitance only, so no CI row sees it.
+     - Drawn: edge rails with metal4 pins at both ends, metal4 straps
+       over every column and doubled tap strips, each rail's drop and
+       current density worked in the design notes (at most 2.7 mV, every
+       rail under the kit's limit). ``make layout-drop`` compares the chain
+       extracted with wire resistance against capacitance only, outside CI,
+       which extracts capacitance only.
    * - DC-2
      - Each stage's loads are drawn D R1 R2 D and fed from one side. The
        input stage's loads see 2.7 mV of differential supply, about 1.6 mV
@@ -347,7 +351,10 @@ and one copy of it was simulated with the drawn rails' resistance added.
      - moderate
      - Common-centroid load segments (R1 R2 R2 R1 with dummies), fed
        symmetrically.
-     - Not built yet, listed as pending (load_centroid).
+     - Drawn as two segments a side, D R1 R2 R2 R1 D, each fed by its own
+       riser. LVS of ``signoff/la_chain.toml`` holds the layout to the stage
+       schematics' segments, and the resistance-extracted operating point
+       leaves 0.004 mV of differential supply at the input stage.
    * - DC-3
      - The servo check in la_bias compares 0.23 of a core unit with 0.20
        through W = 2, L = 1 mirrors, about 2.5 sigma by Pelgrom's law. A

@@ -27,6 +27,12 @@ proc res_length {value k width} {
     expr {($value / $k - 345.8 / ($width + 0.156)) * $width / 325 - 0.247}
 }
 
+# each load is two parallel segments of twice its value, each the kit width
+# below half the load width but never under the bias replica's 0.69 um
+proc segment_width {width} {
+    expr {max(($width - 0.03) / 2, min($width, 0.69))}
+}
+
 proc grid {value {step 0.005}} {
     expr {round($value / $step) * $step}
 }
@@ -74,11 +80,17 @@ proc strap_point {column row net y x} {
 }
 
 # centres on the grid first, so that every cut keeps its full size
-proc via1 {x y} {
+proc via1 {x y {half 0.13}} {
     set x [grid $x]
     set y [grid $y]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - $half - 0.03}] [expr {$x + 0.13}] [expr {$y + $half + 0.03}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - $half}] [expr {$x + 0.13}] [expr {$y + $half}]
+}
+
+# the tail nets carry a whole stage current, so their straps are wider and
+# take two via1 cuts a stripe and four via2 cuts at the m3 column
+proc tail_net {net} {
+    string match *_tail $net
 }
 
 proc via2 {x y} {
@@ -123,8 +135,9 @@ proc column_rows {column} {
         units {D T T T T D} T [list $tail $vtail vss] \
         body [list $tail] gates [list $vtail]]
 
-    dict set rows load [dict create width $rw length [res_length $r1 $k $rw] \
-        units {D R1 R2 D} R1 $outp R2 $outn body [list $outn $outp]]
+    set sw [segment_width $rw]
+    dict set rows load [dict create width $sw length [res_length [expr {2 * $r1}] $k $sw] \
+        units {D R1 R2 R2 R1 D} R1 $outp R2 $outn]
 
     if {$nic eq {}} {return $rows}
     set sp ${nic}_sp
@@ -193,6 +206,8 @@ proc res_cell {width length} {
 
 # row order and common heights; gate tracks of the two outputs are kept apart
 set track_pitch 0.9
+set rail_width 2.8
+set strap_width 2.0
 set row_order {nres ncap ntail tail cross pair load}
 set columns {}
 for {set column 0} {$column < [llength $stages]} {incr column} {
@@ -224,17 +239,23 @@ foreach name $row_order {
             set length [grid [dict get $row length] 0.01]
             if {$length > $longest} {set longest $length}
         }
-        set vdd_y [expr {$y + 1.5 + 4.32 + $longest - 0.16 + 0.7}]
-        set y [expr {$vdd_y + 0.6}]
+        set vdd_rail_y [expr {$y + 1.5 + 4.16 + $longest + 0.5}]
+        set vdd_y [expr {$vdd_rail_y + 1.4}]
+        set y [expr {$vdd_rail_y + $rail_width}]
     } else {
         set y [expr {$y + 1.45 + $row_wf($name) + 0.75 + ($row_tracks($name) - 1) * $track_pitch + 0.45}]
     }
 }
 
+set vdd_rail_top $y
+set bottom_rail_y [expr {-0.4 - $rail_width}]
+set bottom_rail_top [expr {$bottom_rail_y + $rail_width}]
+
 # column extents and m3 columns on the right of each
 set right_nets {outp vdd outn tail sp sn vbn vss}
 set x 0
 set column_x {}
+set column_body {}
 set m3_columns {}
 for {set column 0} {$column < [llength $columns]} {incr column} {
     set rows [lindex $columns $column]
@@ -243,7 +264,8 @@ for {set column 0} {$column < [llength $columns]} {incr column} {
         if {[dict exists $row kind]} {
             set row_width [mos_row_width $row]
         } elseif {$name eq "load"} {
-            set row_width [expr {4 * [dict get $row width] + 3 * 1.0}]
+            set count [llength [dict get $row units]]
+            set row_width [expr {$count * [dict get $row width] + ($count - 1) * 1.0}]
         } else {
             set row_width [expr {[grid [dict get $row length] 0.01] - 0.16 + 4.32}]
         }
@@ -270,13 +292,18 @@ for {set column 0} {$column < [llength $columns]} {incr column} {
     }
     set x [expr {$xr + 0.3 + $j * 0.8 + 0.3}]
     lappend column_x [list $x0 $x]
+    lappend column_body [list [expr {$x0 + 0.4}] [expr {$x0 + 0.4 + $width}]]
     lappend m3_columns $placed
 }
 set chain_right $x
 
 load $top -silent
 
-# substrate taps under every row, across the whole chain
+# substrate taps under every row, across the whole chain; the strips of the rows
+# whose sources return to vss are doubled on metal2 to carry that current, and
+# the others keep metal2 away from the gate tracks below them
+set current_rows {ntail tail}
+
 proc tap {x1 x2 y0} {
     rect psd $x1 $y0 $x2 [expr {$y0 + 0.5}]
     rect psc [expr {$x1 + 0.2}] [expr {$y0 + 0.165}] [expr {$x2 - 0.2}] [expr {$y0 + 0.335}]
@@ -285,8 +312,22 @@ proc tap {x1 x2 y0} {
     rect metal1 [expr {$x1 + 0.1}] [expr {$y0 + 0.44}] [expr {$x2 - 0.1}] [expr {$y0 + 0.73}]
 }
 
+# long via bands are drawn as blocks, because Magic's resistance extraction
+# takes each contact area as one node and then sees the metals joined only there
+proc via_band {layer x1 y1 x2 y2 {block 2.0}} {
+    for {set x $x1} {$x < $x2 - 0.3} {set x [expr {$x + 2 * $block}]} {
+        rect $layer $x $y1 [expr {min($x + $block, $x2)}] $y2
+    }
+}
+
+proc tap_rail {x1 x2 y0 low} {
+    via_band via1 [expr {$x1 + 0.2}] [expr {$y0 + 0.455}] [expr {$x2 - 0.2}] [expr {$y0 + 0.715}] 1.0
+    rect metal2 $x1 [expr {$y0 + $low}] $x2 [expr {$y0 + 0.9}]
+}
+
 foreach name $row_order {
     tap 0 $chain_right $row_y($name)
+    if {$name in $current_rows} {tap_rail 0 $chain_right $row_y($name) 0}
 }
 
 # transistor rows
@@ -337,7 +378,7 @@ proc draw_mos_row {column name row} {
                 }
                 set sy [expr {$bottom + $wf * ([lsearch $body $net] + 0.5) / $n}]
                 set sx [lindex $stripes $i]
-                via1 $sx $sy
+                via1 $sx $sy [expr {[tail_net $net] ? 0.29 : 0.13}]
                 strap_point $column $name $net $sy $sx
             }
             set finger [expr {([lindex $stripes end-1] + [lindex $stripes end]) / 2}]
@@ -353,9 +394,9 @@ proc draw_mos_row {column name row} {
     }
 }
 
-# load resistors: bottom heads on the output straps, top heads up to the vdd line
+# load segments: bottom heads on the output straps, top heads up to the vdd rail
 proc draw_load_row {column row} {
-    global row_y vdd_y
+    global row_y vdd_rail_y
     lassign [lindex $::column_x $column] x0
     set y0 $row_y(load)
     set bottom [expr {$y0 + 1.5}]
@@ -363,7 +404,6 @@ proc draw_load_row {column row} {
     set body [expr {[grid [dict get $row length] 0.01] - 0.16}]
     lassign [res_cell $width [dict get $row length]] cell
     set top [expr {$bottom + 4.32 + $body}]
-    set body_nets [dict get $row body]
     set x [expr {$x0 + 0.4}]
     foreach kind [dict get $row units] {
         set cx [expr {$x + $width / 2}]
@@ -373,16 +413,24 @@ proc draw_load_row {column row} {
             rect metal1 [expr {$cx - 0.15}] [expr {$y0 + 0.68}] [expr {$cx + 0.15}] [expr {$top - 0.1}]
         } else {
             set net [dict get $row $kind]
-            set sy [expr {$bottom + 0.6 + [lsearch $body_nets $net] * 0.9}]
-            set count [expr {$width > 2 ? 3 : 1}]
-            rect metal1 [expr {$cx - $width / 2 + 0.1}] [expr {$top - 1.0}] \
-                [expr {$cx + $width / 2 - 0.1}] [expr {$vdd_y + 0.2}]
+            set left [expr {$cx - $width / 2 + 0.1}]
+            set right [expr {$cx + $width / 2 - 0.1}]
+            # the outer segments' strap runs below the heads, so that it
+            # crosses none of the inner segments' heads
+            if {$kind eq "R1"} {
+                set sy [expr {$y0 + 1.2}]
+                rect metal1 $left [expr {$sy - 0.16}] $right [expr {$bottom + 0.3}]
+            } else {
+                set sy [expr {$bottom + 0.6}]
+            }
+            set count [expr {max(1, int(($width - 0.46) / 0.8) + 1)}]
             for {set i 0} {$i < $count} {incr i} {
                 set vx [expr {$cx + ($i - ($count - 1) / 2.0) * 0.8}]
                 via1 $vx $sy
                 strap_point $column load $net $sy $vx
-                via1 $vx $vdd_y
             }
+            rect metal1 $left [expr {$top - 1.0}] $right [expr {$vdd_rail_y + 0.85}]
+            rect via1 [expr {$left + 0.05}] [expr {$vdd_rail_y + 0.1}] [expr {$right - 0.05}] [expr {$vdd_rail_y + 0.75}]
         }
         set x [expr {$x + $width + 1.0}]
     }
@@ -444,10 +492,15 @@ foreach key [array names straps] {
     via2 $cx $y
     lappend straps($key) $cx
     lappend column_vias($owner,$net) $y
+    if {[tail_net $net]} {
+        rect metal2 [expr {$cx - 0.25}] [expr {$y - 0.95}] [expr {$cx + 0.25}] [expr {$y + 0.95}]
+        rect via2 [expr {$cx - 0.15}] [expr {$y - 0.9}] [expr {$cx + 0.15}] [expr {$y + 0.9}]
+        lappend column_vias($owner,$net) [expr {$y - 0.6}] [expr {$y + 0.6}]
+    }
 }
 
-# global lines: vdd above the loads, vbn on the tail gates biased from vbn and on
-# every nic tail gate; the swing stage's tail gate keeps its own vbir strap
+# global lines: vbn on the tail gates biased from vbn and on every nic tail
+# gate; the swing stage's tail gate keeps its own vbir strap
 set tail_gate_y [expr {$row_y(tail) + 1.45 + $row_wf(tail) + 0.75}]
 set ntail_gate_y [expr {$row_y(ntail) + 1.45 + $row_wf(ntail) + 0.75}]
 set last [expr {[llength $columns] - 1}]
@@ -458,15 +511,12 @@ for {set column 0} {$column <= $last} {incr column} {
     if {[llength [array names straps [list $column tail vbn *]]]} {set vbn_right $x1}
     if {$nic_x eq {} && [dict exists [lindex $columns $column] ntail]} {set nic_x $x0}
 }
-rect metal2 0.2 [expr {$vdd_y - 0.3}] [expr {$chain_right - 0.2}] [expr {$vdd_y + 0.3}]
 rect metal2 0.2 [expr {$tail_gate_y - 0.15}] [expr {$vbn_right - 0.2}] [expr {$tail_gate_y + 0.15}]
 if {$nic_x ne {}} {
     rect metal2 [expr {$nic_x + 0.2}] [expr {$ntail_gate_y - 0.15}] [expr {$chain_right - 0.2}] [expr {$ntail_gate_y + 0.15}]
 }
 for {set column 0} {$column <= $last} {incr column} {
     set placed [lindex $m3_columns $column]
-    set cx [dict get $placed vdd]
-    via2 $cx $vdd_y
     lappend column_vias($column,vdd) $vdd_y
     if {![dict exists [lindex $columns $column] ntail]} continue
     set cx [dict get $placed vbn]
@@ -488,6 +538,41 @@ for {set column 0} {$column <= $last} {incr column} {
         via2 $cx $ty
         lappend column_vias($column,vss) $ty
     }
+    lappend column_vias($column,vss) [expr {$bottom_rail_y + $rail_width / 2}]
+}
+
+# supply rails along the top and bottom edges, the top one with metal2 for the
+# load heads' vias
+foreach layer {metal3 metal4} {
+    rect $layer 0 $bottom_rail_y $chain_right $bottom_rail_top
+}
+via_band via3 0.2 [expr {$bottom_rail_y + 0.2}] [expr {$chain_right - 0.2}] [expr {$bottom_rail_top - 0.2}]
+foreach layer {metal2 metal3 metal4} {
+    rect $layer 0 $vdd_rail_y $chain_right $vdd_rail_top
+}
+via_band via2 0.2 [expr {$vdd_rail_y + 1.0}] [expr {$chain_right - 0.2}] [expr {$vdd_rail_y + 1.8}]
+via_band via3 0.2 [expr {$vdd_rail_y + 1.9}] [expr {$chain_right - 0.2}] [expr {$vdd_rail_top - 0.2}]
+
+# metal4 straps over every column, vss left of the middle and vdd right of it;
+# vss stops on the tap above the tail row and vdd over the load heads, because
+# straps across the output rows added about 0.6 fF to every output
+set strap_rows {nres ncap ntail tail cross}
+set vss_strap_top [expr {$row_y(cross) + 0.95}]
+set vdd_strap_bottom [expr {$row_y(load) + 1.5 + 2.4}]
+for {set column 0} {$column <= $last} {incr column} {
+    lassign [lindex $column_body $column] left right
+    set vss_x [expr {($left + $right) / 2 - 0.5 - $strap_width}]
+    set vdd_x [expr {($left + $right) / 2 + 0.5}]
+    rect metal4 $vss_x $bottom_rail_y [expr {$vss_x + $strap_width}] $vss_strap_top
+    rect metal4 $vdd_x $vdd_strap_bottom [expr {$vdd_x + $strap_width}] $vdd_rail_top
+    foreach name $strap_rows {
+        set y0 $row_y($name)
+        set low [expr {$name in $current_rows ? 0 : 0.3}]
+        if {$low} {tap_rail $vss_x [expr {$vss_x + $strap_width}] $y0 $low}
+        rect metal3 $vss_x [expr {$y0 + $low - 0.05}] [expr {$vss_x + $strap_width}] [expr {$y0 + 0.95}]
+        rect via2 [expr {$vss_x + 0.1}] [expr {$y0 + $low + 0.05}] [expr {$vss_x + $strap_width - 0.1}] [expr {$y0 + 0.85}]
+        rect via3 [expr {$vss_x + 0.1}] [expr {$y0 + $low}] [expr {$vss_x + $strap_width - 0.1}] [expr {$y0 + 0.9}]
+    }
 }
 
 # straps, then the m3 columns over them
@@ -495,13 +580,46 @@ foreach key [array names straps] {
     lassign $key column name net y
     if {$net in $global_nets} continue
     set xs [lsort -real $straps($key)]
-    rect metal2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.15}]
+    set half [expr {[tail_net $net] ? 0.3 : 0.15}]
+    rect metal2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.25}] [expr {$y + $half}]
 }
 foreach key [array names column_vias] {
     lassign [split $key ,] column net
     set ys [lsort -real $column_vias($key)]
     set cx [dict get [lindex $m3_columns $column] $net]
     rect metal3 [expr {$cx - 0.2}] [expr {[lindex $ys 0] - 0.35}] [expr {$cx + 0.2}] [expr {[lindex $ys end] + 0.35}]
+}
+
+# rail table, with the sheet resistances of the kit's technology LEF
+array set sheet_ohms {metal1 0.125 metal2 0.125 metal3 0.047 metal4 0.047}
+
+proc rail {name x y length layers} {
+    set siemens 0
+    set widths {}
+    foreach {layer width} $layers {
+        set siemens [expr {$siemens + $width / ($::sheet_ohms($layer) * $length)}]
+        lappend widths [format "%s %.2f" $layer $width]
+    }
+    puts [format "rail %-13s x %7.2f y %6.2f length %6.2f ohms %7.4f width %s" \
+        $name $x $y $length [expr {1 / $siemens}] [join $widths " + "]]
+}
+
+rail vdd_rail 0 $vdd_rail_y $chain_right [list metal2 $rail_width metal3 $rail_width metal4 $rail_width]
+rail vss_rail 0 $bottom_rail_y $chain_right [list metal3 $rail_width metal4 $rail_width]
+foreach name $current_rows {
+    rail tap_$name 0 $row_y($name) $chain_right {metal1 0.29 metal2 0.9}
+}
+for {set column 0} {$column <= $last} {incr column} {
+    lassign [lindex $column_body $column] left right
+    set middle [expr {($left + $right) / 2}]
+    rail vss_strap_$column [expr {$middle - 0.5 - $strap_width}] $bottom_rail_top \
+        [expr {$vss_strap_top - $bottom_rail_top}] [list metal4 $strap_width]
+    rail vdd_strap_$column [expr {$middle + 0.5}] $vdd_strap_bottom \
+        [expr {$vdd_rail_y - $vdd_strap_bottom}] [list metal4 $strap_width]
+    set row [dict get [lindex $columns $column] load]
+    set head [expr {$row_y(load) + 1.5 + 4.16 + [grid [dict get $row length] 0.01]}]
+    rail riser_$column $middle $head [expr {$vdd_rail_y + 0.1 - $head}] \
+        [list metal1 [expr {[dict get $row width] - 0.2}]]
 }
 
 # labels on metal in the top cell; the ten ports in the order of the schematic
@@ -517,8 +635,12 @@ for {set column 0} {$column <= $last} {incr column} {
         pin $net metal3 $cx [lindex [lsort -real $column_vias($column,$net)] 0]
     }
 }
-pin vdd metal2 0.4 $vdd_y
-pin vss metal1 0.4 [expr {$row_y(pair) + 0.585}]
+foreach x [list 0 [expr {$chain_right - 2 * $rail_width}]] {
+    box values [grid $x] [grid $vdd_rail_y] [grid [expr {$x + 2 * $rail_width}]] [grid $vdd_rail_top]
+    label vdd c metal4
+    box values [grid $x] [grid $bottom_rail_y] [grid [expr {$x + 2 * $rail_width}]] [grid $bottom_rail_top]
+    label vss c metal4
+}
 pin inp metal2 0.35 $input_y(inp)
 pin inn metal2 0.35 $input_y(inn)
 pin vbn metal2 0.4 $tail_gate_y

@@ -20,6 +20,7 @@ colors = {
     (68, 20): 0x1f5fbf,   # metal1
     (69, 20): 0xe69500,   # metal2
     (70, 20): 0x17a589,   # metal3
+    (71, 20): 0x7f8c8d,   # metal4
     (66, 13): 0xa0522d,   # poly resistor ends
 }
 layout = view.cellview(0).layout()

@@ -11,16 +11,16 @@ C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -300 200 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=vtail}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=rw L="'(r1/k - 345.8/(rw + 0.156))*rw/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W="'max((rw - 0.03)/2, min(rw, 0.69))'" L="'(2*r1/k - 345.8/(max((rw - 0.03)/2, min(rw, 0.69)) + 0.156))*max((rw - 0.03)/2, min(rw, 0.69))/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l9 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {load 333 ohm over k} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 0 0 0 {name=R2 W=rw L="'(r1/k - 345.8/(rw + 0.156))*rw/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+T {load r1 over k, two segments of twice that} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 0 0 0 {name=R2 W="'max((rw - 0.03)/2, min(rw, 0.69))'" L="'(2*r1/k - 345.8/(max((rw - 0.03)/2, min(rw, 0.69)) + 0.156))*max((rw - 0.03)/2, min(rw, 0.69))/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l12 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {load 333 ohm over k} 300 40 0 0 0.2 0.2 {}
+T {load r1 over k, two segments of twice that} 300 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M1 W="'28*k'" L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l14 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l15 sig_type=std_logic lab=inp}
@@ -39,3 +39,14 @@ C {devices/lab_pin.sym} -20 220 0 0 {name=l23 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {tail 24 units by k} 40 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R3 W="'max((rw - 0.03)/2, min(rw, 0.69))'" L="'(2*r1/k - 345.8/(max((rw - 0.03)/2, min(rw, 0.69)) + 0.156))*max((rw - 0.03)/2, min(rw, 0.69))/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 410 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 470 0 0 {name=l27 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -20 440 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {second outp segment} 40 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 440 0 0 {name=R4 W="'max((rw - 0.03)/2, min(rw, 0.69))'" L="'(2*r1/k - 345.8/(max((rw - 0.03)/2, min(rw, 0.69)) + 0.156))*max((rw - 0.03)/2, min(rw, 0.69))/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 260 410 0 0 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 260 470 0 0 {name=l30 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 240 440 0 0 {name=l31 sig_type=std_logic lab=vss}
+T {second outn segment} 300 480 0 0 0.2 0.2 {}
+T {each segment the kit width under half of rw, never under 0.69 um} 40 60 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ en -> la_bias -> tails, bias_ok -> la_seq (clk) -> fast, ready
 
 ## Layout
 
-The NIC chain (the input stage, the four NIC stages and their NICs) is drawn as one cell, `la_chain`, by the Magic script `layout/la_chain.tcl` (`make layout`, picture by `make layout-png`). Its input pairs, tails and NIC pairs are common-centroid with dummies, its loads are interleaved between dummy resistors, and every port and probed inner net is labelled in the top cell. `signoff/la_chain.toml` holds its DRC, LVS, capacitance extraction and one row on the chain alone (bandwidth with the TIA model in and the buffer's input capacitance out, at least 1.8 GHz). In `signoff/nic_la.toml` every bench simulates the extracted chain, while the buffer, the offset loop, the bias and the sequencer stay schematic.
+The NIC chain (the input stage, the four NIC stages and their NICs) is drawn as one cell, `la_chain`, by the Magic script `layout/la_chain.tcl` (`make layout`, picture by `make layout-png`). Its input pairs, tails and NIC pairs are common-centroid with dummies, and each stage's loads are two parallel segments a side drawn R1 R2 R2 R1 between dummies, each segment fed from the vdd rail by its own riser. A vdd rail along the top edge and a vss rail along the bottom edge, with metal4 pins at both ends, are joined by metal4 straps over every column, and the tail rows' tap strips are doubled on metal2. Every rail drops under 3 mV to the farthest device at ss_hot and ff_cold and stays under the kit's electromigration limit (doc/design_notes.md). Every port and probed inner net is labelled in the top cell. `make layout-drop` compares the chain extracted with wire resistance against the capacitance-only extraction that CI uses. `signoff/la_chain.toml` holds its DRC, LVS, capacitance extraction and one row on the chain alone (bandwidth with the TIA model in and the buffer's input capacitance out, at least 1.8 GHz). In `signoff/nic_la.toml` every bench simulates the extracted chain, while the buffer, the offset loop, the bias and the sequencer stay schematic.
 
 ![la_chain layout](doc/la_chain_layout.png)
 

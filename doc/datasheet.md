@@ -120,7 +120,7 @@ When en rises, the bias starts within the bias_startup row's time, bias_ok rises
 
 ## Supply ramp
 
-bias_ok is held low by a weak keeper at any supply below its trip, and a weak clamp holds ready low while bias_ok is low, so ready stays low during a supply ramp with en high until the bias has started. The trip compares two currents that both follow the bias, so it is not a supply monitor. With no mismatch, bias_ok rose at 1.21 to 1.39 V of supply on the 20 us ramp that the bias_trip bench ran first (`signoff sim` at the four corners, `--samples 0`), and on the 10 us ramp of the startup bench this comes before the constant-gm current is within 10% of its final value, and the false_ready_slow row is not met (see Limitations). The specification promises nothing below 1.62 V. **Hold en low until the supply is inside its range.** Over the range the bias current changes as follows (bias_trip bench on its first 20 us ramp, `signoff sim signoff/nic_la.toml bias_trip --samples 0 --at vdd=1.62,1.8,1.98`, unit probe at a typical tail drain at the end of the ramp):
+bias_ok is held low by a weak keeper at any supply below its trip, and a weak clamp holds ready low while bias_ok is low, so ready stays low during a supply ramp with en high until the bias has started. The trip compares two currents that both follow the bias, so it is not a supply monitor. Over twenty mismatch samples, bias_ok rises at 0.96 to 0.98 V of supply at tt, 0.80 to 0.95 V at ss_hot, 1.22 to 1.24 V at ss_cold and 1.13 to 1.15 V at ff_cold on the bias_trip bench's 100 us ramp (`signoff sim signoff/nic_la.toml bias_trip` at the four corners). On the 10 us ramp of the startup bench this comes before the constant-gm current is within 10% of its final value, and the false_ready_slow row is not met (see Limitations). The specification promises nothing below 1.62 V. **Hold en low until the supply is inside its range.** Over the range the bias current changes as follows (bias_trip bench on its first 20 us ramp, `signoff sim signoff/nic_la.toml bias_trip --samples 0 --at vdd=1.62,1.8,1.98`, unit probe at a typical tail drain at the end of the ramp):
 
 | Corner | vbn unit at 1.62 V (uA) | at 1.8 V | at 1.98 V | vbir unit at 1.62 V (uA) | at 1.8 V | at 1.98 V |
 |---|---|---|---|---|---|---|
@@ -139,17 +139,16 @@ Under limiting data the loop sees only the timing of the crossings, and it nulls
 
 ![la_chain layout](la_chain_layout.png)
 
-The NIC chain, `la_chain`, is drawn by a Magic Tcl script with common-centroid input and NIC pairs with dummies, and passes DRC and LVS (`signoff run signoff/la_chain.toml`). Its extraction holds capacitance only. The buffer, the offset loop, the bias and the sequencer are not drawn yet.
+The NIC chain, `la_chain`, is drawn by a Magic Tcl script with common-centroid input and NIC pairs with dummies and loads drawn as two segments a side (R1 R2 R2 R1 between dummies), and passes DRC and LVS (`signoff run signoff/la_chain.toml`). Edge rails with metal4 pins at both ends and metal4 straps over every column hold the drop to the farthest device under 3 mV at ss_hot and ff_cold. The figures in this datasheet use its capacitance-only extraction. With wire resistance extracted as well, the chain alone gives 37.4 dB and 1.93 GHz at ss_hot against 40.3 dB and 2.49 GHz with capacitance only (`make layout-drop`). Part of that gap comes from the lumped terminal resistances of the extraction (see the design notes). The buffer, the offset loop, the bias and the sequencer are not drawn yet.
 
 ## Limitations
 
 The following rows are not met in the sign-off run of the working tree at commit 965e745, or not yet built, and are listed in `signoff/pending`:
 
-- bias_trip_margin: in 4 of 20 mismatch samples at ss_cold bias_ok never rises, so ready never rises. The current-ratio check in la_bias has too little margin against mismatch at ss_cold. This must be mended before the macro is used.
 - offset_data and record_offset: under limiting data the offset loop nulls the mean of the limited output, so the residual input offset is several millivolts (up to 15.4 mV at 300 mVppd). No loop gain meets the 1.5 mV row.
 - record_jitter: the model's long record gives up to 36.6 ps of jitter at 40 mVppd (ss_hot) from that residual offset, against 30 ps. More loop gain was tried in the model and did not help, because mismatch of the swing stage's limited levels dominates.
 - false_ready_slow: on a 10 us supply ramp with en high, ready rises before the bias current is within 10% of its final value at tt, ss_hot and ff_cold. Hold en low until the supply is inside its range.
 - The crossings in doc/crossings.md: tail headroom at ss with resistors and capacitors low, and NIC capacitor bias at ff with them high.
-- la_chain has no supply grid, and its loads are not common-centroid. Its extraction holds capacitance only, so the rails' drop is not in any figure.
+- The figures use the chain's capacitance-only extraction. Its resistance extraction is run outside CI (`make layout-drop`, see Layout).
 - The noise stretch row is missed at three corners (291 uV at ss_hot).
 - The sequencer's fast corner is timed with the kit's 1.95 V Liberty, the nearest to 1.98 V.

@@ -42,6 +42,29 @@ After the swing stage's NIC tails were halved, their 0.51 um fingers could not h
 
 The first whole layout gave the chain alone 2.71 GHz at tt against 3.81 GHz on the schematic, with 7.8 fF between outp2 and outn2. The gate tracks were spaced at 0.9 um, the two outputs' straps were kept apart, and the vdd column was placed between the two output columns, which brought the chain to 2.96 GHz (`signoff run signoff/la_chain.toml`, chain_ac at tt).
 
+## The chain had no supply grid
+
+The first drawn chain fed all of its vdd current through one 0.6 um metal2 line from a label at its left end, about 23 ohm end to end, and returned vss through 0.29 um metal1 tap strips. Magic's resistance extraction of that layout (`make layout-drop`, chain alone at ss_hot) gave 32.3 dB and 1.86 GHz against 40.3 dB and 2.53 GHz with capacitance only, and an operating point of it showed vss 41 to 42 mV up at the tail sources and vdd 10 to 37 mV down at the load heads. The chain now has a vdd rail along its top edge and a vss rail along its bottom edge, each with metal4 pins at both ends, metal4 straps over every column from the rails to where the current enters, and the tail rows' tap strips doubled on metal2. The straps stop at the last tap or load head that they feed, because straps over the whole column height added about 0.6 fF to every output.
+
+The rails are sized from the widths and lengths that the layout script prints (`rail` lines in build/layout/magic.log), the chain's current from the sum of its tails in the chain-alone bench (4.71 mA at ss_hot, 5.55 mA at ff_cold), the sheet resistances and the electromigration limits of the kit's technology LEF for the high-density cells (sky130_fd_sc_hd, nominal technology LEF, the layers' DCCURRENTDENSITY AVERAGE at Tj = 90 C): 0.125 ohm per square and 2.8 mA/um on met1 and met2, 0.047 ohm per square and 6.8 mA/um on met3 and met4, and 0.29 mA per via1 cut and 0.48 mA per via2 or via3 cut. Each drop is from the nearer port, with ports at both ends.
+
+| Rail | Layer | Width (um) | Length (um) | Current, ss_hot / ff_cold | Worst drop, ss_hot / ff_cold | Density, ss_hot / ff_cold (limit) |
+|---|---|---|---|---|---|---|
+| vdd rail, top edge | met2, met3 and met4 | 2.8 each | 112.5 | 2.90 / 3.37 mA from one port | 0.50 / 0.58 mV | 0.44 / 0.51 mA/um on met3 and met4 (6.8), 0.16 / 0.19 on met2 (2.8) |
+| vss rail, bottom edge | met3 and met4 | 2.8 each | 112.5 | 2.98 / 3.47 mA from one port | 0.58 / 0.67 mV | 0.53 / 0.62 mA/um (6.8) |
+| vss strap, one per column | met4 | 2.0 | 27.6 | up to 1.31 / 1.50 mA | 0.52 / 0.60 mV | 0.65 / 0.75 mA/um (6.8) |
+| via stack at a tail tap | via2 and via3, 8 cuts each | | | up to 1.17 / 1.37 mA | 0.99 / 1.17 mV | 0.15 / 0.17 mA per cut (0.48) |
+| tail row tap strip | met1 0.29 and met2 0.90 | | 112.5 | up to 0.62 / 0.73 mA from one side | 0.26 / 0.30 mV | 0.52 / 0.61 mA/um (2.8) |
+| load riser, one per segment | met1 | 1.21 (0.49 at the swing stage) | 0.6 to 3.2 | up to 0.33 / 0.38 mA | 0.33 / 0.38 mV with its via1 | 0.27 / 0.32 mA/um (2.8), 0.055 / 0.078 mA per via1 cut (0.29) |
+
+The worst drop from a port to the farthest device is 0.83 / 1.00 mV on vdd and 2.34 / 2.74 mV on vss, inside the 5 mV budget, and the vss figure leaves out the metal3 vss columns in parallel with the straps. The tail nets' straps carry 1.94 / 2.28 mA/um against 2.8, and their via2 cuts 0.29 / 0.34 mA against 0.48. Each pair drain stripe still has one via1 cut, which carries 0.15 / 0.17 mA on average under data and up to 0.34 mA, over the 0.29 mA limit, if one side of a pair were held fully switched for good. The offset loop keeps the outputs balanced on average, so that case arises only with a held input.
+
+With the grid, `make layout-drop` gives the chain alone at ss_hot 37.43 dB and 1.93 GHz with wire resistance extracted, against 40.32 dB and 2.49 GHz with capacitance only (the run of the committed layout). An operating point of the resistance-extracted chain, run on the layout before its last change, which touched only the tail nets' vias, showed at most 2.1 mV on vss at the tail sources and 4.7 mV down on vdd at the load heads. The 2.9 dB that remain are not rail drop as far as that operating point shows. Magic places lumped resistances of about 120 to 600 ohm between each device terminal and its wiring, through diffusion and local interconnect that the contact rows shunt, and one tail finger shows 12 mV from that alone. This was not taken further, and no CI figure includes wire resistance.
+
+## Loads fed from one side
+
+Each stage's loads were drawn D R1 R2 D with their heads on one vdd line fed from its left end, and the input stage's two loads saw 2.54 mV of differential supply in the resistance-extracted operating point, about 1.6 mV referred to the input, which the offset loop removes only with no data. Each load is now two parallel segments of twice its value, drawn D R1 R2 R2 R1 D, and every segment is fed from the top rail by its own riser, which leaves 0.004 mV of differential supply at the input stage. The stage schematics carry the same two segments a side. The segments of the 2.85 um loads are 1.41 um wide, so area, capacitance and head resistance stay as before, and those of the swing stage stay at 0.69 um, the width of the bias replica.
+
 ## bias_ok at low supply
 
 During a supply ramp with en high, the bias detector's nodes floated, and bias_ok followed the supply at up to 0.6·vdd before any bias existed. The detector's output node now has a long-channel pfet keeper (1 to 4% of the compared current) and a MIM capacitor to vdd, and bias_ok is the NOR of the two checks with a strong pull-down and a narrow pull-up. On the wake bench's 1 us ramp, bias_ok stays at or below 0.16·vdd above 0.6 V of supply at every corner (`signoff sim signoff/nic_la.toml wake`, schematic).
