@@ -29,77 +29,75 @@ Every transistor figure below is simulated with the NIC chain extracted from its
 
 <!-- results: written by doc/results.py -->
 
-The table is from a whole `signoff run signoff/nic_la.toml -j 5` of the working tree at commit 965e745 (/tmp/full1, beside other simulations). The clean-clone CI run of commit 6d81d7a, which changed only the bias_trip bench's ramp and the documents, then exited 0 in 1978 s on 8 cores with an empty HOME, over the 30-minute aim: la_chain SIGNOFF PASS, nic_la SIGNOFF OPEN with 29 of 34 spec items passed and every failure under a pending row (offset_data, bias_trip_margin, false_ready_slow, record_jitter, record_offset), all three planted faults caught, 168 tests passed.
+The table is from the clean-clone CI run of commit bd961d9, which exited 0 in 1673 s on 8 cores with an empty HOME: la_chain SIGNOFF PASS, nic_la SIGNOFF OPEN with 30 of 34 spec items passed and every failure under a pending row (offset_data, false_ready_slow, record_jitter, record_offset), all four planted faults caught, 168 tests passed.
 
 | Row | Condition | Limit | tt | ss_cold | ss_hot | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
-| gain |  | ≥ 28 dB | 39.04 | 38.39 | 39.07 | 39.49 | yes |
-| bandwidth |  | ≥ 1.6 GHz | 2.7 | 2.375 | 2.328 | 2.957 | yes |
-| bandwidth_stretch (stretch) |  | ≥ 2.2 GHz | 2.7 | 2.375 | 2.328 | 2.957 | yes |
-| noise_stretch (stretch) |  | ≤ 200 uV | 242.7 | 211.7 | 291.2 | 199.1 | no |
-| jitter_40 | vin=0.04 | ≤ 30 ps | 1.138 | 2.683 | 2.706 | 0.963 | yes |
-| jitter_300 | vin=0.3 | ≤ 30 ps | 3.652 | 6.197 | 6.671 | 1.644 | yes |
-| swing_40 | vin=0.04 | ≥ 600 mV | 952.8 | 811.1 | 903.1 | 972 | yes |
-| swing_300 | vin=0.3 | ≥ 600 mV | 951.6 | 809.8 | 901.5 | 971 | yes |
+| gain |  | ≥ 28 dB | 39.07 | 38.24 | 39.07 | 39.55 | yes |
+| bandwidth |  | ≥ 1.6 GHz | 2.658 | 2.345 | 2.287 | 2.925 | yes |
+| bandwidth_stretch (stretch) |  | ≥ 2.2 GHz | 2.658 | 2.345 | 2.287 | 2.925 | yes |
+| noise_stretch (stretch) |  | ≤ 200 uV | 242.8 | 212 | 291.6 | 199 | no |
+| jitter_40 | vin=0.04 | ≤ 30 ps | 1.199 | 2.793 | 2.8 | 0.975 | yes |
+| jitter_300 | vin=0.3 | ≤ 30 ps | 3.813 | 6.398 | 6.872 | 1.712 | yes |
+| swing_40 | vin=0.04 | ≥ 600 mV | 953.1 | 807.6 | 909.7 | 962.6 | yes |
+| swing_300 | vin=0.3 | ≥ 600 mV | 951.8 | 806.3 | 908.1 | 961.5 | yes |
 | function_typical | vin=0.04 | ≤ 0 | 0 |  |  |  | yes |
 | function_typical | vin=0.3 | ≤ 0 | 0 |  |  |  | yes |
 | function | vin=0.04 | ≤ 0 | 0 | 0 | 0 | 0 | yes |
 | function | vin=0.3 | ≤ 0 | 0 | 0 | 0 | 0 | yes |
-| offset |  | ≤ 1.5 mV |  | 0.2178 (worst of 20 samples) | 0.1556 (worst of 20 samples) |  | yes |
-| wake |  | ≤ 1000 ns | 520.3 | 660.4 | 580.4 | 500.2 | yes |
-| power_active |  | ≤ 50 mW | 13.02 |  |  |  | yes |
-| power_down |  | ≤ 2 uA | 0.007451 |  |  |  | yes |
-| nic_loop_gain |  | ≤ 1 | 0.5885 | 0.5887 | 0.5916 | 0.573 | yes |
+| offset |  | ≤ 1.5 mV |  | 0.3029 (worst of 20 samples) | 0.195 (worst of 20 samples) |  | yes |
+| wake |  | ≤ 1000 ns | 480.3 | 660.4 | 540.4 | 482 | yes |
+| power_active |  | ≤ 50 mW | 13.06 |  |  |  | yes |
+| power_down |  | ≤ 2 uA | 0.01005 |  |  |  | yes |
+| nic_loop_gain |  | ≤ 1 | 0.5887 | 0.5886 | 0.5915 | 0.5735 | yes |
 | nic_latch |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
-| offset_loop_margin |  | ≥ 45 deg | 88.87 | 89.27 | 88.63 | 88.99 | yes |
-| bias_startup |  | ≤ 300 ns | 161.5 | 263.8 | 202.8 | 127.9 | yes |
-| model_jitter | vin=0.04 | ≤ 5 ps | 0.429 | 1.139 | 2.443 | 0.553 | yes |
-| model_jitter | vin=0.3 | ≤ 5 ps | 2.351 | 3.295 | 2.707 | 1.096 | yes |
+| offset_loop_margin |  | ≥ 45 deg | 88.86 | 89.32 | 88.63 | 88.97 | yes |
+| bias_startup |  | ≤ 300 ns | 170.5 | 278 | 213.5 | 134.2 | yes |
+| model_jitter | vin=0.04 | ≤ 5 ps | 0.475 | 1.237 | 2.718 | 0.544 | yes |
+| model_jitter | vin=0.3 | ≤ 5 ps | 2.421 | 3.342 | 2.602 | 1.18 | yes |
 | sequencer_bench |  | ≤ 0 | 0 |  |  |  | yes |
 | sequencer_slack_slow |  | ≥ 0 ns | 0.6488 |  |  |  | yes |
 | sequencer_slack_fast |  | ≥ 0 ns | 0.1956 |  |  |  | yes |
 | sequencer_route |  | ≤ 0 | 0 |  |  |  | yes |
 | wake_order |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
-| gain_cm | cm_shift=-0.1 | ≥ 28 dB | 38.99 | 38.29 | 38.93 | 39.45 | yes |
-| gain_cm | cm_shift=0.1 | ≥ 28 dB | 39.07 | 38.45 | 39.14 | 39.53 | yes |
-| bandwidth_cm | cm_shift=-0.1 | ≥ 1.6 GHz | 2.7 | 2.375 | 2.328 | 2.958 | yes |
-| bandwidth_cm | cm_shift=0.1 | ≥ 1.6 GHz | 2.7 | 2.375 | 2.329 | 2.956 | yes |
+| gain_cm | cm_shift=-0.1 | ≥ 28 dB | 39.03 | 38.15 | 38.93 | 39.5 | yes |
+| gain_cm | cm_shift=0.1 | ≥ 28 dB | 39.1 | 38.3 | 39.14 | 39.59 | yes |
+| bandwidth_cm | cm_shift=-0.1 | ≥ 1.6 GHz | 2.658 | 2.345 | 2.287 | 2.926 | yes |
+| bandwidth_cm | cm_shift=0.1 | ≥ 1.6 GHz | 2.659 | 2.345 | 2.287 | 2.924 | yes |
 | function_cm | cm_shift=-0.1 vin=0.04 | ≤ 0 |  | 0 |  |  | yes |
-| headroom |  | ≥ 50 mV | 300.7 | 233.1 | 60.51 | 564.4 | yes |
-| nic_cap_bias |  | ≥ 150 mV | 245.3 | 221 | 306.6 | 167.3 | yes |
-| offset_data | vin=0.04 | ≤ 1.5 mV |  | 5.654 (worst of 20 samples) | 5.264 (worst of 20 samples) |  | no |
-| offset_data | vin=0.3 | ≤ 1.5 mV |  | 13.8 (worst of 20 samples) | 15.42 (worst of 20 samples) |  | no |
+| headroom |  | ≥ 50 mV | 300.2 | 234.4 | 60.82 | 569.1 | yes |
+| nic_cap_bias |  | ≥ 150 mV | 245.5 | 220.2 | 309.2 | 164.3 | yes |
+| offset_data |  | ≤ 1.5 mV |  | 11.32 (worst of 20 samples) | 12.94 (worst of 20 samples) |  | no |
 | false_ready_fast |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
-| bias_trip_margin |  | ≥ 50 mV | not measured |  |  |  | no |
-| false_ready_slow |  | ≤ 0 | 972 | 0 | 587 | 582 | no |
-| loop_corner | vin=0.04 | ≤ 1 MHz | 0.6646 | 0.4602 | 0.5277 | 0.9118 | yes |
-| record_jitter | vin=0.04 | ≤ 30 ps |  | 32.1 (worst of 20 samples) | 36.64 (worst of 20 samples) |  | no |
-| record_jitter | vin=0.3 | ≤ 30 ps |  | 9.931 (worst of 20 samples) | 13.58 (worst of 20 samples) |  | yes |
-| record_offset | vin=0.04 | ≤ 1.5 mV |  | 4.292 (worst of 20 samples) | 4.728 (worst of 20 samples) |  | no |
-| record_offset | vin=0.3 | ≤ 1.5 mV |  | 10.03 (worst of 20 samples) | 12.6 (worst of 20 samples) |  | no |
+| bias_trip_margin |  | ≥ 50 mV | 638.1 (worst of 20 samples) | 383.9 (worst of 20 samples) | 673.6 (worst of 20 samples) | 471.5 (worst of 20 samples) | yes |
+| false_ready_slow |  | ≤ 0 | 953 | 0 | 1428 | 563 | no |
+| loop_corner |  | ≤ 1 MHz | 0.6673 | 0.4529 | 0.5275 | 0.9172 | yes |
+| record_jitter |  | ≤ 30 ps |  | 31.17 (worst of 20 samples) | 34.47 (worst of 20 samples) |  | no |
+| record_offset |  | ≤ 1.5 mV |  | 9.713 (worst of 20 samples) | 11.88 (worst of 20 samples) |  | no |
 
 Run time of each bench in that run, from its run folders' file times:
 
 | Bench | Runs | Summed run time (s) | Longest run (s) |
 |---|---|---|---|
-| offset_data | 80 | 3504 | 59 |
-| link | 8 | 3345 | 436 |
-| startup | 4 | 2152 | 601 |
-| model_record | 80 | 1319 | 39 |
-| model | 8 | 1059 | 157 |
-| wake | 4 | 966 | 253 |
-| link_cm | 1 | 432 | 432 |
-| power | 1 | 164 | 164 |
-| flow | 1 | 163 | 163 |
-| bias_trip | 80 | 108 | 4 |
-| offset | 40 | 71 | 4 |
-| nic | 4 | 65 | 24 |
-| ac_cm | 8 | 36 | 6 |
-| ac | 4 | 14 | 4 |
-| headroom | 4 | 12 | 4 |
-| loop | 4 | 11 | 4 |
-| sequencer | 1 | 10 | 10 |
-| noise | 4 | 6 | 2 |
+| link | 8 | 3658 | 488 |
+| offset_data | 40 | 2293 | 105 |
+| startup | 4 | 2291 | 618 |
+| model | 8 | 1068 | 151 |
+| wake | 4 | 1039 | 305 |
+| model_record | 40 | 974 | 46 |
+| link_cm | 1 | 423 | 423 |
+| power | 1 | 250 | 250 |
+| flow | 1 | 143 | 143 |
+| offset | 40 | 122 | 8 |
+| bias_trip | 80 | 117 | 2 |
+| model_loop | 4 | 67 | 25 |
+| nic | 4 | 50 | 16 |
+| ac_cm | 8 | 30 | 5 |
+| ac | 4 | 19 | 7 |
+| loop | 4 | 14 | 4 |
+| headroom | 4 | 13 | 7 |
+| noise | 4 | 10 | 3 |
+| sequencer | 1 | 8 | 8 |
 <!-- end of results -->
 
 The crossings of process, supply, temperature and passives that CI leaves out are in doc/crossings.md (`make crossings`).

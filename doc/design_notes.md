@@ -73,7 +73,7 @@ During a supply ramp with en high, the bias detector's nodes floated, and bias_o
 
 With the mirror pair compared at a ratio of 0.9 and no cascodes, channel-length modulation left the comparison node at mid-supply, and bias_ok never rose at ss_cold or ss_hot. Cascodes gated from the rail now hold the mirror drains near their diodes' voltages, and a pull-down of about a tenth of the pair, switched in by bias_ok, adds hysteresis. The sizes of the compared mirrors are in "Detector sizing against mismatch".
 
-Both compared currents follow the constant-gm core, so on an enable step the check passes once the vbn line has caught up with the core, not once the core has reached its final current. The trip therefore falls at very different fractions of the final current. With the resized detector, the startup bench prints 0.27 (tt), 0.85 (ss_cold), 0.40 (ss_hot) and 0.31 (ff_cold) on the enable step, and 0.49 to 0.86 of the final vbn current on the 10 us ramp (`signoff sim signoff/nic_la.toml startup` at the four corners). The earlier detector gave 0.70 to 0.92 in the CI run of 6d81d7a, and an earlier note gave 0.875 to 0.950, which no CI run repeated. The spread is set by how fast the core rises against the vbn line. At ss_cold the core's pfet mirrors are slow to turn on and the line keeps up, while at tt and ff_cold the line lags the core most while it rises. The sequencer's count after bias_ok covers the rest of the settling, and no wake-up case raises ready early (false_ready_fast is 0 at every corner).
+Both compared currents follow the constant-gm core, so on an enable step the check passes once the vbn line has caught up with the core, not once the core has reached its final current. The trip therefore falls at very different fractions of the final current. With the resized detector, the startup bench prints 0.27 (tt), 0.85 (ss_cold), 0.40 (ss_hot) and 0.31 (ff_cold) on the enable step, and 0.49 to 0.86 of the final vbn current on the 10 us ramp (the clean-clone CI run of bd961d9, and `signoff sim` before it with the same figures). The earlier detector gave 0.70 to 0.92 in the CI run of 6d81d7a, and an earlier note gave 0.875 to 0.950, which no CI run repeated. The spread is set by how fast the core rises against the vbn line. At ss_cold the core's pfet mirrors are slow to turn on and the line keeps up, while at tt and ff_cold the line lags the core most while it rises. The sequencer's count after bias_ok covers the rest of the settling, and no wake-up case raises ready early (false_ready_fast is 0 at every corner).
 
 ## Keeper stack and the initial operating point
 
@@ -146,7 +146,7 @@ The bias_trip bench swept the supply in `dc` through the detector, whose pull-do
 
 The clean-clone CI run took about 35 minutes, over its 30-minute aim. A whole `signoff run signoff/nic_la.toml` here took 32.8 minutes of wall time and 225 minutes of CPU, of which the link bench took about 4300 s (eight runs of 6 to 9 minutes), startup 2200 s, offset_data and bias_trip about 2700 s each and wake 1450 s. The bias_trip bench now runs a supply ramp (see "bias_ok trip read from a dc sweep"). The transient benches now use ngspice's KLU solver. At tt the link run at 40 mVppd took 305 s against 367 s and the wake and startup runs 628 s against 837 s of CPU, with every printed figure equal to the last digit (`signoff sim` with both decks). KLU is not used for .noise, which it breaks.
 
-The CI run of 6d81d7a still took 1978 s, with 1783 s in the nic_la spec check and about 14,000 s of its CPU spread evenly over the eight cores. The largest shares were offset_data (80 runs, 3500 s), link (3300 s) and startup (2150 s). In the link bench the wake-up to 1.1 us takes 71 s of a 416 s run at tt, so the data window's 10 ps steps set its time, and it is left as it is. offset_data and model_record now run both input amplitudes in one run, so the operating point, the loop gain, the raw offset and the block simulations are found once per sample, and their rows hold the worse of the two amplitudes. offset_data's transients now step at up to 40 ps. At ss_cold with no mismatch this gives 0.895 and 2.487 mV of residual at 40 and 300 mVppd against 0.890 and 2.466 mV with 20 ps steps, in 67 s against 104 s for the two runs (`signoff sim signoff/nic_la.toml offset_data`, both decks). The loop_corner row now comes from a bench of its own, `model_loop`, which builds the model and prints the corner without the transistor eye, so the planted filter fault reruns about 18 s a corner instead of the model bench's two minutes.
+The CI run of 6d81d7a still took 1978 s, with 1783 s in the nic_la spec check and about 14,000 s of its CPU spread evenly over the eight cores. The largest shares were offset_data (80 runs, 3500 s), link (3300 s) and startup (2150 s). In the link bench the wake-up to 1.1 us takes 71 s of a 416 s run at tt, so the data window's 10 ps steps set its time, and it is left as it is. offset_data and model_record now run both input amplitudes in one run, so the operating point, the loop gain, the raw offset and the block simulations are found once per sample, and their rows hold the worse of the two amplitudes. offset_data's transients now step at up to 40 ps. At ss_cold with no mismatch this gives 0.895 and 2.487 mV of residual at 40 and 300 mVppd against 0.890 and 2.466 mV with 20 ps steps, in 67 s against 104 s for the two runs (`signoff sim signoff/nic_la.toml offset_data`, both decks). The loop_corner row now comes from a bench of its own, `model_loop`, which builds the model and prints the corner without the transistor eye, so the planted filter fault reruns about 18 s a corner instead of the model bench's two minutes. The clean-clone CI run of bd961d9, with these changes and the drawn supply grid, exited 0 in 1673 s, with 1587 s in the nic_la spec check and 26 s in its faults, against 1783 s and 142 s before.
 
 ## Offset loop corner at ff_cold
 
