@@ -89,6 +89,8 @@ foreach amplitude 40 300
   alter @edata[gain] = $amplitude * 1m
   tran 40p 111.4n 0 40p
   let vd = v(senp) - v(senn)
+* a failed measure keeps the last amplitude's value, so none is left to keep
+  unlet data_high data_low
   meas tran data_high avg vd from=4.5n to=55.3n
   meas tran data_low avg vd from=60.6n to=111.4n
   let slope_data = (data_high - data_low) / 4m
