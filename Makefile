@@ -141,9 +141,9 @@ flow:
 # a sample in which bias_ok never rises shows as a run whose trip measure found nothing
 .PHONY: bias-trip-tail
 bias-trip-tail: all
-	signoff sim signoff/nic_la.toml bias_trip --corner ss_hot,ss_cold --samples 200 \
-	    --out $(BUILD)/bias_trip_tail > $(BUILD)/bias_trip_tail.log 2>&1 || true
-	tail -n 6 $(BUILD)/bias_trip_tail.log
+	status=0; signoff sim signoff/nic_la.toml bias_trip --corner ss_hot,ss_cold --samples 200 \
+	    --out $(BUILD)/bias_trip_tail > $(BUILD)/bias_trip_tail.log 2>&1 || status=$$?; \
+	tail -n 6 $(BUILD)/bias_trip_tail.log; exit $$status
 # wire resistance of the drawn chain, outside CI: the chain alone at ss_hot
 # extracted with resistance and capacitance beside capacitance only
 DROP := $(BUILD)/layout/drop
