@@ -94,12 +94,13 @@ set drift_mv = "$&reference_drift_mv"
 * capacitor bias over threshold: the chain's source nodes against V_th of the
 * reference's capacitor devices
 set nfet = "msky130_fd_pr__nfet_01v8"
+set capfet = "msky130_fd_pr__nfet_01v8_lvt"
 let cap_margin_mv = 1e9
 foreach s 1 2 3 4
-  let cap = (v(vdd) - v({$chain}.xn{$s}{$sep}sp) - @m.xref.xn{$s}.xm5.{$nfet}[vth]) * 1e3
+  let cap = (v(vdd) - v({$chain}.xn{$s}{$sep}sp) - @m.xref.xn{$s}.xm5.{$capfet}[vth]) * 1e3
   echo "nic $s p capacitor $&cap mV over threshold"
   let cap_margin_mv = cap * (cap lt cap_margin_mv) + cap_margin_mv * (cap ge cap_margin_mv)
-  let cap = (v(vdd) - v({$chain}.xn{$s}{$sep}sn) - @m.xref.xn{$s}.xm6.{$nfet}[vth]) * 1e3
+  let cap = (v(vdd) - v({$chain}.xn{$s}{$sep}sn) - @m.xref.xn{$s}.xm6.{$capfet}[vth]) * 1e3
   echo "nic $s n capacitor $&cap mV over threshold"
   let cap_margin_mv = cap * (cap lt cap_margin_mv) + cap_margin_mv * (cap ge cap_margin_mv)
 end

@@ -115,6 +115,8 @@ Second review
      - NIC capacitors with their gate on the source node sit in depletion at ss_cold.
      - handled
      - Each capacitor has its gate on vdd and its source and drain on the NIC source node.
+       It is an lvt device, because the body effect of a standard one left 97 mV at
+       ff, 1.98 V, -40 C with resistors high.
      - Project row nic_cap_bias (nic bench, gate bias over threshold, at least 150 mV).
    * - R2-4
      - The NIC tails lower the swing stage's low output and take the buffer sink's headroom.
@@ -192,7 +194,9 @@ seen in a run of this project.
      - The stage levels count the NIC current (the swing stage's NIC tails
        are halved), the buffer uses wider nfet_01v8_lvt followers, and the
        feedback pair is set to the swing stage's levels.
-     - Project row headroom at every corner.
+     - Project row headroom at every corner. At ss, 1.62 V, 85 C with
+       resistors low the NIC tails of stages 1 to 3 still miss (doc/crossings.md),
+       listed in pending as crossing_headroom.
    * - C-6
      - The offset loop senses the swing stage, which limits under data. Worked
        at tt, the loop gain under 300 mVppd of data falls to 0.54 and a worst

@@ -154,7 +154,7 @@ proc column_rows {column} {
         body [list $sp $sn] gates {vbn}]
 
     lassign $ncap_size w nf l
-    dict set rows ncap [dict create kind nfet_01v8 l $l w [expr {$w * $k * $c}] nf $nf per 1 \
+    dict set rows ncap [dict create kind nfet_01v8_lvt l $l w [expr {$w * $k * $c}] nf $nf per 1 \
         units {D A B D} A [list $sp vdd $sp] B [list $sn vdd $sn] \
         body [list $sp $sn] gates {vdd}]
 

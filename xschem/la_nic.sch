@@ -38,15 +38,15 @@ C {devices/lab_pin.sym} 0 190 0 0 {name=l22 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 0 250 0 0 {name=l23 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {dc loop gain 0.2} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 220 0 0 {name=M5 W="'16*k*c'" L=0.75 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 220 0 0 {name=M5 W="'16*k*c'" L=0.75 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 190 0 0 {name=l25 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 240 220 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l27 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 280 220 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {negative capacitance, 0.75 um for lower vth} 300 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 220 0 0 {name=M6 W="'16*k*c'" L=0.75 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {negative capacitance, lvt to stay inverted at ff and 1.98 V} 300 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 220 0 0 {name=M6 W="'16*k*c'" L=0.75 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 190 0 0 {name=l29 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 250 0 0 {name=l31 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 540 220 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {negative capacitance, 0.75 um for lower vth} 560 260 0 0 0.2 0.2 {}
+T {negative capacitance, lvt to stay inverted at ff and 1.98 V} 560 260 0 0 0.2 0.2 {}

@@ -136,7 +136,7 @@ Under limiting data the loop sees only the timing of the crossings, and it nulls
 
 ![la_chain layout](la_chain_layout.png)
 
-The NIC chain, `la_chain`, is drawn by a Magic Tcl script with common-centroid input and NIC pairs with dummies and loads drawn as two segments a side (R1 R2 R2 R1 between dummies), and passes DRC and LVS (`signoff run signoff/la_chain.toml`). Edge rails with metal4 pins at both ends and metal4 straps over every column hold the drop to the farthest device under 3 mV at ss_hot and ff_cold. The figures in this datasheet use its capacitance-only extraction. With wire resistance extracted as well, the chain alone gives 37.4 dB and 1.93 GHz at ss_hot against 40.3 dB and 2.49 GHz with capacitance only (`make layout-drop`). Part of that gap comes from the lumped terminal resistances of the extraction (see the design notes). The buffer, the offset loop, the bias and the sequencer are not drawn yet.
+The NIC chain, `la_chain`, is drawn by a Magic Tcl script with common-centroid input and NIC pairs with dummies and loads drawn as two segments a side (R1 R2 R2 R1 between dummies), and passes DRC and LVS (`signoff run signoff/la_chain.toml`). Edge rails with metal4 pins at both ends and metal4 straps over every column hold the drop to the farthest device under 3 mV at ss_hot and ff_cold. The figures in this datasheet use its capacitance-only extraction. With wire resistance extracted as well, the chain alone gives 37.4 dB and 1.88 GHz at ss_hot against 40.3 dB and 2.43 GHz with capacitance only (`make layout-drop`). Part of that gap comes from the lumped terminal resistances of the extraction (see the design notes). The buffer, the offset loop, the bias and the sequencer are not drawn yet.
 
 ## Limitations
 
@@ -145,7 +145,7 @@ The following rows are not met in the clean-clone CI run of commit bd961d9 and a
 - offset_data and record_offset: under limiting data the offset loop nulls the mean of the limited output, so the residual input offset is several millivolts (up to 12.9 mV at 300 mVppd). No loop gain meets the 1.5 mV row.
 - record_jitter: the model's long record gives up to 34.5 ps of jitter at 40 mVppd (ss_hot) from that residual offset, against 30 ps. More loop gain was tried in the model and did not help, because mismatch of the swing stage's limited levels dominates.
 - false_ready_slow: on a 10 us supply ramp with en high, ready rises before the bias current is within 10% of its final value at tt, ss_hot and ff_cold. Hold en low until the supply is inside its range.
-- The crossings in doc/crossings.md: tail headroom at ss with resistors and capacitors low, and NIC capacitor bias at ff with them high.
+- The crossings in doc/crossings.md: tail headroom at ss with resistors and capacitors low (-103 mV against 50 mV) and at ff, 1.62 V, 85 C with resistors low (36.5 mV), and false_ready_slow at all three crossings. The headroom attempts are in the design notes.
 - The figures use the chain's capacitance-only extraction. Its resistance extraction is run outside CI (`make layout-drop`, see Layout).
 - The noise stretch row is missed at three corners (292 uV at ss_hot).
 - The sequencer's fast corner is timed with the kit's 1.95 V Liberty, the nearest to 1.98 V.

@@ -59,7 +59,7 @@ The rails are sized from the widths and lengths that the layout script prints (`
 
 The worst drop from a port to the farthest device is 0.83 / 1.00 mV on vdd and 2.34 / 2.74 mV on vss, inside the 5 mV budget, and the vss figure leaves out the metal3 vss columns in parallel with the straps. The tail nets' straps carry 1.94 / 2.28 mA/um against 2.8, and their via2 cuts 0.29 / 0.34 mA against 0.48. Each pair drain stripe still has one via1 cut, which carries 0.15 / 0.17 mA on average under data and up to 0.34 mA, over the 0.29 mA limit, if one side of a pair were held fully switched for good. The offset loop keeps the outputs balanced on average, so that case arises only with a held input.
 
-With the grid, `make layout-drop` gives the chain alone at ss_hot 37.43 dB and 1.93 GHz with wire resistance extracted, against 40.32 dB and 2.49 GHz with capacitance only (the run of the committed layout). An operating point of the resistance-extracted chain, run on the layout before its last change, which touched only the tail nets' vias, showed at most 2.1 mV on vss at the tail sources and 4.7 mV down on vdd at the load heads. The 2.9 dB that remain are not rail drop as far as that operating point shows. Magic places lumped resistances of about 120 to 600 ohm between each device terminal and its wiring, through diffusion and local interconnect that the contact rows shunt, and one tail finger shows 12 mV from that alone. This was not taken further, and no CI figure includes wire resistance.
+With the grid, `make layout-drop` gave the chain alone at ss_hot 37.43 dB and 1.93 GHz with wire resistance extracted, against 40.32 dB and 2.49 GHz with capacitance only. With the lvt NIC capacitors (see "NIC capacitors at the fast crossing with resistors high") it gives 37.43 dB and 1.88 GHz against 40.32 dB and 2.43 GHz. An operating point of the resistance-extracted chain, run on the layout before its last change, which touched only the tail nets' vias, showed at most 2.1 mV on vss at the tail sources and 4.7 mV down on vdd at the load heads. The 2.9 dB that remain are not rail drop as far as that operating point shows. Magic places lumped resistances of about 120 to 600 ohm between each device terminal and its wiring, through diffusion and local interconnect that the contact rows shunt, and one tail finger shows 12 mV from that alone. This was not taken further, and no CI figure includes wire resistance.
 
 ## Loads fed from one side
 
@@ -186,3 +186,22 @@ Its margin is ln(1.32) = 27.8%, or 7.5 sigma. The servo check compares MDN2, a c
 Its margin is ln(1.35) = 30%, or 5.0 sigma. The old servo check compared 0.23 of a core unit with 0.20 (about 2.5 sigma). A copy of the vbn diode itself (W = 8, four fingers) was tried first for the ratio check, with 13 of MP3's 16 fingers against it, which gave 7 sigma. Its pfet added 93 um² of gate to vp, which slowed the core enough that the bias settled in 346 ns at ss_cold against the 300 ns of the bias_startup row. The sizes in the table add 17 um² to vp. Bias settling is now 134 to 278 ns over the four corners, wake-up 480 to 660 ns, and false_ready_fast is 0 at every corner (`signoff sim signoff/nic_la.toml wake startup`).
 
 Every one of 200 mismatch samples at ss_hot and 200 at ss_cold raises bias_ok on the 100 us ramp, at 0.80 to 0.95 V and 1.21 to 1.25 V of supply (`make bias-trip-tail`, which runs both corners). The 20 samples at each of the four corners give a least margin of 384 mV against the bias_trip_margin row's 50 mV.
+
+## NIC capacitors at the fast crossing with resistors high
+
+The NIC capacitors were nfet_01v8 devices with the gate on vdd and the channel on the NIC's source node. Their body is the substrate, so the source node's 1 V or so of source-to-body voltage raises V_th by about 0.3 V. At ff, 1.98 V and -40 C with resistors and capacitors high the constant-gm current is at its lowest against the loads, the stage outputs and the source nodes sit highest, and the nic bench gave 97 mV of gate bias over threshold against the nic_cap_bias row's 150 mV (`make crossings`, ff_rc_high). The capacitors are now nfet_01v8_lvt of the same size, drawn with the NIC pairs' lvt implant. The same bench gives 256 mV there and 443 mV at ss_hot, with the NIC return ratio unchanged to the third digit (0.594 at ff_rc_high, `signoff sim crossings/nic_la.toml nic --corner ff_rc_high` before and after). The bandwidth at ss_hot is 2.22 GHz (`signoff sim signoff/nic_la.toml ac --corner ss_hot`), against 2.29 GHz with the old capacitors in the CI run of bd961d9, because the capacitors are further into inversion.
+
+## NIC tail headroom at the slow crossing with resistors low
+
+At ss, 1.62 V and 85 C with resistors and capacitors low the headroom bench gives -103 mV on the tail of the NIC's off side in stages 1 to 3, -67 mV on a buffer sink and -4 mV on the input stage's tail (`make crossings`, ss_rc_low). With a 300 mV input the NIC in stage 1 holds its low output at 0.92 V and its on-side source at 0.61 V, and its off-side source sits 0.35 V lower, at 0.26 V, because the off side's tail current (239 uA) crosses the NIC resistor. The tails' V_DSAT there is 363 mV. Both the load drop and the tails' overdrive of a constant-gm bias scale as 1/(mu R), so this crossing, with low mobility and low resistors together, is where they meet. At ff, 1.62 V and 85 C with resistors low the same node is 36 mV above V_DSAT.
+
+Each attempt below was simulated at ss_rc_low with the chain's schematic copy in the headroom bench, and at ss_hot with the extracted chain in the ac bench, on edited copies of the run folders. None was kept.
+
+| Attempt | Least margin at ss_rc_low | Result |
+|---|---|---|
+| every nfet on vbn and vbir, with their diodes, at L = 0.25 instead of 0.5 | -0.6 mV (NIC off-side tails, 0 to 24 mV), every other tail 72 mV or more | 39.0 dB and 2.18 GHz at ss_hot; 121 mV at ff_hot_low |
+| the same devices twice as wide at L = 0.5 | -49 mV | 39.4 dB and 2.28 GHz at ss_hot; 94 mV at ff_hot_low |
+| NIC resistor 1200, 1000 and 875 ohm at k = 1 instead of 1750 | -72, -66 and -67 mV (the buffer sink at the last two), NIC tails -48 and -28 mV at the last two | halving the resistor gained the NIC tails 77 mV, less than half of the 175 mV by which its drop fell |
+| L = 0.25 lines with the 875 ohm NIC resistor | 69 mV, met | 44.3 dB and 1.22 GHz at ss_hot against the 1.6 GHz row, because the NIC's low-frequency gain grows while its high-frequency gain does not |
+
+The row at this crossing needs tails whose overdrive does not grow with 1/(mu R), for example a bias that holds each stage's I·R drop to a replica, which changes the constant-gm bias that the specification names. crossing_headroom stays in the pending list with the figures of the committed design.
