@@ -210,8 +210,8 @@ seen in a run of this project.
        filter, and sensing at the first NIC stage were each run, and none
        meets the row (see the design notes).
      - Project row offset_data at ss_cold and ss_hot, 40 and 300 mVppd, 20
-       samples: 14.0 and 15.5 mV worst with the committed loop, listed in the
-       pending list with its three attempts.
+       samples: 9.70 and 9.65 mV worst with the committed loop (CI run of
+       e2e4b4a), listed in the pending list with its three attempts.
 
 
 Review of the plan's amendments

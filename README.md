@@ -29,75 +29,75 @@ Every transistor figure below is simulated with the NIC chain extracted from its
 
 <!-- results: written by doc/results.py -->
 
-The table is from the clean-clone CI run of commit bd961d9, which exited 0 in 1673 s on 8 cores with an empty HOME: la_chain SIGNOFF PASS, nic_la SIGNOFF OPEN with 30 of 34 spec items passed and every failure under a pending row (offset_data, false_ready_slow, record_jitter, record_offset), all four planted faults caught, 168 tests passed.
+The table is from the clean-clone CI run of commit e2e4b4a, which took 719 s on 8 cores with an empty HOME: la_chain SIGNOFF PASS, nic_la SIGNOFF FAIL with 31 of 35 spec items passed, all four planted faults caught, 168 tests passed. Three of its four failures fall under pending rows (offset_data, false_ready_slow, record_offset). The fourth is the pending row record_jitter, under which nothing failed, so CI exited 1, and that row was then removed.
 
 | Row | Condition | Limit | tt | ss_cold | ss_hot | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
-| gain |  | ≥ 28 dB | 39.07 | 38.24 | 39.07 | 39.55 | yes |
-| bandwidth |  | ≥ 1.6 GHz | 2.658 | 2.345 | 2.287 | 2.925 | yes |
-| bandwidth_stretch (stretch) |  | ≥ 2.2 GHz | 2.658 | 2.345 | 2.287 | 2.925 | yes |
-| noise_stretch (stretch) |  | ≤ 200 uV | 242.8 | 212 | 291.6 | 199 | no |
-| jitter_40 | vin=0.04 | ≤ 30 ps | 1.199 | 2.793 | 2.8 | 0.975 | yes |
-| jitter_300 | vin=0.3 | ≤ 30 ps | 3.813 | 6.398 | 6.872 | 1.712 | yes |
-| swing_40 | vin=0.04 | ≥ 600 mV | 953.1 | 807.6 | 909.7 | 962.6 | yes |
-| swing_300 | vin=0.3 | ≥ 600 mV | 951.8 | 806.3 | 908.1 | 961.5 | yes |
+| gain |  | ≥ 28 dB | 39.07 | 38.24 | 39.06 | 39.55 | yes |
+| bandwidth |  | ≥ 1.6 GHz | 2.579 | 2.277 | 2.223 | 2.836 | yes |
+| bandwidth_stretch (stretch) |  | ≥ 2.2 GHz | 2.579 | 2.277 | 2.223 | 2.836 | yes |
+| noise_stretch (stretch) |  | ≤ 200 uV | 243 | 212.3 | 292 | 199.1 | no |
+| jitter_40 | vin=0.04 | ≤ 30 ps | 1.099 | 2.509 | 2.543 | 1.026 | yes |
+| jitter_300 | vin=0.3 | ≤ 30 ps | 3.443 | 5.862 | 6.25 | 1.594 | yes |
+| swing_40 | vin=0.04 | ≥ 600 mV | 952.9 | 807.3 | 909.2 | 962.7 | yes |
+| swing_300 | vin=0.3 | ≥ 600 mV | 951.6 | 806 | 907.6 | 961.6 | yes |
 | function_typical | vin=0.04 | ≤ 0 | 0 |  |  |  | yes |
 | function_typical | vin=0.3 | ≤ 0 | 0 |  |  |  | yes |
 | function | vin=0.04 | ≤ 0 | 0 | 0 | 0 | 0 | yes |
 | function | vin=0.3 | ≤ 0 | 0 | 0 | 0 | 0 | yes |
-| offset |  | ≤ 1.5 mV |  | 0.3029 (worst of 20 samples) | 0.195 (worst of 20 samples) |  | yes |
+| offset |  | ≤ 1.5 mV |  | 0.2707 (worst of 20 samples) | 0.2081 (worst of 20 samples) |  | yes |
 | wake |  | ≤ 1000 ns | 480.3 | 660.4 | 540.4 | 482 | yes |
 | power_active |  | ≤ 50 mW | 13.06 |  |  |  | yes |
-| power_down |  | ≤ 2 uA | 0.01005 |  |  |  | yes |
-| nic_loop_gain |  | ≤ 1 | 0.5887 | 0.5886 | 0.5915 | 0.5735 | yes |
+| power_down |  | ≤ 2 uA | 0.01007 |  |  |  | yes |
+| nic_loop_gain |  | ≤ 1 | 0.5878 | 0.5878 | 0.5908 | 0.5727 | yes |
 | nic_latch |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
 | offset_loop_margin |  | ≥ 45 deg | 88.86 | 89.32 | 88.63 | 88.97 | yes |
 | bias_startup |  | ≤ 300 ns | 170.5 | 278 | 213.5 | 134.2 | yes |
-| model_jitter | vin=0.04 | ≤ 5 ps | 0.475 | 1.237 | 2.718 | 0.544 | yes |
-| model_jitter | vin=0.3 | ≤ 5 ps | 2.421 | 3.342 | 2.602 | 1.18 | yes |
+| model_jitter | vin=0.04 | ≤ 5 ps | 0.414 | 1.2 | 2.551 | 0.608 | yes |
+| model_jitter | vin=0.3 | ≤ 5 ps | 2.123 | 3.038 | 2.315 | 1.076 | yes |
 | sequencer_bench |  | ≤ 0 | 0 |  |  |  | yes |
 | sequencer_slack_slow |  | ≥ 0 ns | 0.6488 |  |  |  | yes |
 | sequencer_slack_fast |  | ≥ 0 ns | 0.1956 |  |  |  | yes |
 | sequencer_route |  | ≤ 0 | 0 |  |  |  | yes |
 | wake_order |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
-| gain_cm | cm_shift=-0.1 | ≥ 28 dB | 39.03 | 38.15 | 38.93 | 39.5 | yes |
-| gain_cm | cm_shift=0.1 | ≥ 28 dB | 39.1 | 38.3 | 39.14 | 39.59 | yes |
-| bandwidth_cm | cm_shift=-0.1 | ≥ 1.6 GHz | 2.658 | 2.345 | 2.287 | 2.926 | yes |
-| bandwidth_cm | cm_shift=0.1 | ≥ 1.6 GHz | 2.659 | 2.345 | 2.287 | 2.924 | yes |
+| gain_cm | cm_shift=-0.1 | ≥ 28 dB | 39.03 | 38.14 | 38.92 | 39.5 | yes |
+| gain_cm | cm_shift=0.1 | ≥ 28 dB | 39.1 | 38.3 | 39.13 | 39.58 | yes |
+| bandwidth_cm | cm_shift=-0.1 | ≥ 1.6 GHz | 2.579 | 2.277 | 2.223 | 2.837 | yes |
+| bandwidth_cm | cm_shift=0.1 | ≥ 1.6 GHz | 2.579 | 2.277 | 2.223 | 2.835 | yes |
 | function_cm | cm_shift=-0.1 vin=0.04 | ≤ 0 |  | 0 |  |  | yes |
 | headroom |  | ≥ 50 mV | 300.2 | 234.4 | 60.82 | 569.1 | yes |
-| nic_cap_bias |  | ≥ 150 mV | 245.5 | 220.2 | 309.2 | 164.3 | yes |
-| offset_data |  | ≤ 1.5 mV |  | 11.32 (worst of 20 samples) | 12.94 (worst of 20 samples) |  | no |
+| nic_cap_bias |  | ≥ 150 mV | 389.7 | 350.4 | 443.1 | 318 | yes |
+| offset_data |  | ≤ 1.5 mV |  | 9.702 (worst of 20 samples) | 9.654 (worst of 20 samples) |  | no |
 | false_ready_fast |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
 | bias_trip_margin |  | ≥ 50 mV | 638.1 (worst of 20 samples) | 383.9 (worst of 20 samples) | 673.6 (worst of 20 samples) | 471.5 (worst of 20 samples) | yes |
 | false_ready_slow |  | ≤ 0 | 953 | 0 | 1428 | 563 | no |
 | loop_corner |  | ≤ 1 MHz | 0.6673 | 0.4529 | 0.5275 | 0.9172 | yes |
-| record_jitter |  | ≤ 30 ps |  | 31.17 (worst of 20 samples) | 34.47 (worst of 20 samples) |  | no |
-| record_offset |  | ≤ 1.5 mV |  | 9.713 (worst of 20 samples) | 11.88 (worst of 20 samples) |  | no |
+| record_jitter |  | ≤ 30 ps |  | 22.13 (worst of 20 samples) | 24.63 (worst of 20 samples) |  | yes |
+| record_offset |  | ≤ 1.5 mV |  | 6.009 (worst of 20 samples) | 6.487 (worst of 20 samples) |  | no |
 
 Run time of each bench in that run, from its run folders' file times:
 
 | Bench | Runs | Summed run time (s) | Longest run (s) |
 |---|---|---|---|
-| link | 8 | 3658 | 488 |
-| offset_data | 40 | 2293 | 105 |
-| startup | 4 | 2291 | 618 |
-| model | 8 | 1068 | 151 |
-| wake | 4 | 1039 | 305 |
-| model_record | 40 | 974 | 46 |
-| link_cm | 1 | 423 | 423 |
-| power | 1 | 250 | 250 |
-| flow | 1 | 143 | 143 |
-| offset | 40 | 122 | 8 |
-| bias_trip | 80 | 117 | 2 |
-| model_loop | 4 | 67 | 25 |
-| nic | 4 | 50 | 16 |
-| ac_cm | 8 | 30 | 5 |
-| ac | 4 | 19 | 7 |
-| loop | 4 | 14 | 4 |
-| headroom | 4 | 13 | 7 |
-| noise | 4 | 10 | 3 |
-| sequencer | 1 | 8 | 8 |
+| link | 8 | 1436 | 187 |
+| startup | 4 | 1106 | 294 |
+| offset_data | 40 | 796 | 24 |
+| wake | 4 | 548 | 150 |
+| model_record | 40 | 437 | 15 |
+| model | 8 | 363 | 48 |
+| link_cm | 1 | 161 | 161 |
+| flow | 1 | 68 | 68 |
+| power | 1 | 60 | 60 |
+| bias_trip | 80 | 60 | 1 |
+| offset | 40 | 44 | 2 |
+| model_loop | 4 | 25 | 8 |
+| nic | 4 | 16 | 5 |
+| ac_cm | 8 | 13 | 2 |
+| ac | 4 | 10 | 3 |
+| headroom | 4 | 7 | 3 |
+| noise | 4 | 5 | 2 |
+| loop | 4 | 5 | 2 |
+| sequencer | 1 | 4 | 4 |
 <!-- end of results -->
 
 The crossings of process, supply, temperature and passives that CI leaves out are in doc/crossings.md (`make crossings`).

@@ -37,51 +37,51 @@ Every row of the specification and every project row is listed below at the four
 
 <!-- results: written by doc/results.py -->
 
-The table is from the clean-clone CI run of commit bd961d9, which exited 0 in 1673 s on 8 cores with an empty HOME: la_chain SIGNOFF PASS, nic_la SIGNOFF OPEN with 30 of 34 spec items passed and every failure under a pending row (offset_data, false_ready_slow, record_jitter, record_offset), all four planted faults caught, 168 tests passed.
+The table is from the clean-clone CI run of commit e2e4b4a, which took 719 s on 8 cores with an empty HOME: la_chain SIGNOFF PASS, nic_la SIGNOFF FAIL with 31 of 35 spec items passed, all four planted faults caught, 168 tests passed. Three of its four failures fall under pending rows (offset_data, false_ready_slow, record_offset). The fourth is the pending row record_jitter, under which nothing failed, so CI exited 1, and that row was then removed.
 
 | Row | Condition | Limit | tt | ss_cold | ss_hot | ff_cold | Least margin | Circuit |
 |---|---|---|---|---|---|---|---|---|
-| gain |  | ≥ 28 dB | 39.07 | 38.24 | 39.07 | 39.55 | 10.24 | transistors, chain extracted |
-| bandwidth |  | ≥ 1.6 GHz | 2.658 | 2.345 | 2.287 | 2.925 | 0.6871 | transistors, chain extracted |
-| bandwidth_stretch (stretch) |  | ≥ 2.2 GHz | 2.658 | 2.345 | 2.287 | 2.925 | 0.08706 | transistors, chain extracted |
-| noise_stretch (stretch) |  | ≤ 200 uV | 242.8 | 212 | 291.6 | 199 | -91.61 | transistors, chain extracted, .noise estimate |
-| jitter_40 | vin=0.04 | ≤ 30 ps | 1.199 | 2.793 | 2.8 | 0.975 | 27.2 | transistors, chain extracted |
-| jitter_300 | vin=0.3 | ≤ 30 ps | 3.813 | 6.398 | 6.872 | 1.712 | 23.13 | transistors, chain extracted |
-| swing_40 | vin=0.04 | ≥ 600 mV | 953.1 | 807.6 | 909.7 | 962.6 | 207.6 | transistors, chain extracted |
-| swing_300 | vin=0.3 | ≥ 600 mV | 951.8 | 806.3 | 908.1 | 961.5 | 206.3 | transistors, chain extracted |
+| gain |  | ≥ 28 dB | 39.07 | 38.24 | 39.06 | 39.55 | 10.24 | transistors, chain extracted |
+| bandwidth |  | ≥ 1.6 GHz | 2.579 | 2.277 | 2.223 | 2.836 | 0.6227 | transistors, chain extracted |
+| bandwidth_stretch (stretch) |  | ≥ 2.2 GHz | 2.579 | 2.277 | 2.223 | 2.836 | 0.0227 | transistors, chain extracted |
+| noise_stretch (stretch) |  | ≤ 200 uV | 243 | 212.3 | 292 | 199.1 | -91.95 | transistors, chain extracted, .noise estimate |
+| jitter_40 | vin=0.04 | ≤ 30 ps | 1.099 | 2.509 | 2.543 | 1.026 | 27.46 | transistors, chain extracted |
+| jitter_300 | vin=0.3 | ≤ 30 ps | 3.443 | 5.862 | 6.25 | 1.594 | 23.75 | transistors, chain extracted |
+| swing_40 | vin=0.04 | ≥ 600 mV | 952.9 | 807.3 | 909.2 | 962.7 | 207.3 | transistors, chain extracted |
+| swing_300 | vin=0.3 | ≥ 600 mV | 951.6 | 806 | 907.6 | 961.6 | 206 | transistors, chain extracted |
 | function_typical | vin=0.04 | ≤ 0 | 0 |  |  |  | 0 | transistors, chain extracted |
 | function_typical | vin=0.3 | ≤ 0 | 0 |  |  |  | 0 | transistors, chain extracted |
 | function | vin=0.04 | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
 | function | vin=0.3 | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
-| offset |  | ≤ 1.5 mV |  | 0.3029 | 0.195 |  | 1.197 | transistors, chain extracted |
+| offset |  | ≤ 1.5 mV |  | 0.2707 | 0.2081 |  | 1.229 | transistors, chain extracted |
 | wake |  | ≤ 1000 ns | 480.3 | 660.4 | 540.4 | 482 | 339.6 | transistors, chain extracted |
 | power_active |  | ≤ 50 mW | 13.06 |  |  |  | 36.94 | transistors, chain extracted |
-| power_down |  | ≤ 2 uA | 0.01005 |  |  |  | 1.99 | transistors, chain extracted |
-| nic_loop_gain |  | ≤ 1 | 0.5887 | 0.5886 | 0.5915 | 0.5735 | 0.4085 | transistors, chain extracted |
+| power_down |  | ≤ 2 uA | 0.01007 |  |  |  | 1.99 | transistors, chain extracted |
+| nic_loop_gain |  | ≤ 1 | 0.5878 | 0.5878 | 0.5908 | 0.5727 | 0.4092 | transistors, chain extracted |
 | nic_latch |  | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
 | offset_loop_margin |  | ≥ 45 deg | 88.86 | 89.32 | 88.63 | 88.97 | 43.63 | transistors, chain extracted |
 | bias_startup |  | ≤ 300 ns | 170.5 | 278 | 213.5 | 134.2 | 21.99 | transistors, chain extracted |
-| model_jitter | vin=0.04 | ≤ 5 ps | 0.475 | 1.237 | 2.718 | 0.544 | 2.282 | model against transistors |
-| model_jitter | vin=0.3 | ≤ 5 ps | 2.421 | 3.342 | 2.602 | 1.18 | 1.658 | model against transistors |
+| model_jitter | vin=0.04 | ≤ 5 ps | 0.414 | 1.2 | 2.551 | 0.608 | 2.449 | model against transistors |
+| model_jitter | vin=0.3 | ≤ 5 ps | 2.123 | 3.038 | 2.315 | 1.076 | 1.962 | model against transistors |
 | sequencer_bench |  | ≤ 0 | 0 |  |  |  | 0 | RTL and gate netlist, Icarus |
 | sequencer_slack_slow |  | ≥ 0 ns | 0.6488 |  |  |  | 0.6488 | routed layout, OpenROAD |
 | sequencer_slack_fast |  | ≥ 0 ns | 0.1956 |  |  |  | 0.1956 | routed layout, OpenROAD |
 | sequencer_route |  | ≤ 0 | 0 |  |  |  | 0 | routed layout, OpenROAD |
 | wake_order |  | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
-| gain_cm | cm_shift=-0.1 | ≥ 28 dB | 39.03 | 38.15 | 38.93 | 39.5 | 10.15 | transistors, chain extracted |
-| gain_cm | cm_shift=0.1 | ≥ 28 dB | 39.1 | 38.3 | 39.14 | 39.59 | 10.3 | transistors, chain extracted |
-| bandwidth_cm | cm_shift=-0.1 | ≥ 1.6 GHz | 2.658 | 2.345 | 2.287 | 2.926 | 0.6869 | transistors, chain extracted |
-| bandwidth_cm | cm_shift=0.1 | ≥ 1.6 GHz | 2.659 | 2.345 | 2.287 | 2.924 | 0.6874 | transistors, chain extracted |
+| gain_cm | cm_shift=-0.1 | ≥ 28 dB | 39.03 | 38.14 | 38.92 | 39.5 | 10.14 | transistors, chain extracted |
+| gain_cm | cm_shift=0.1 | ≥ 28 dB | 39.1 | 38.3 | 39.13 | 39.58 | 10.3 | transistors, chain extracted |
+| bandwidth_cm | cm_shift=-0.1 | ≥ 1.6 GHz | 2.579 | 2.277 | 2.223 | 2.837 | 0.6225 | transistors, chain extracted |
+| bandwidth_cm | cm_shift=0.1 | ≥ 1.6 GHz | 2.579 | 2.277 | 2.223 | 2.835 | 0.6231 | transistors, chain extracted |
 | function_cm | cm_shift=-0.1 vin=0.04 | ≤ 0 |  | 0 |  |  | 0 | transistors, chain extracted |
 | headroom |  | ≥ 50 mV | 300.2 | 234.4 | 60.82 | 569.1 | 10.82 | transistors, chain extracted |
-| nic_cap_bias |  | ≥ 150 mV | 245.5 | 220.2 | 309.2 | 164.3 | 14.34 | transistors, chain extracted |
-| offset_data |  | ≤ 1.5 mV |  | 11.32 | 12.94 |  | -11.44 | transistors, chain extracted |
+| nic_cap_bias |  | ≥ 150 mV | 389.7 | 350.4 | 443.1 | 318 | 168 | transistors, chain extracted |
+| offset_data |  | ≤ 1.5 mV |  | 9.702 | 9.654 |  | -8.202 | transistors, chain extracted |
 | false_ready_fast |  | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
 | bias_trip_margin |  | ≥ 50 mV | 638.1 | 383.9 | 673.6 | 471.5 | 333.9 | transistors, la_bias schematic |
 | false_ready_slow |  | ≤ 0 | 953 | 0 | 1428 | 563 | -1428 | transistors, chain extracted |
 | loop_corner |  | ≤ 1 MHz | 0.6673 | 0.4529 | 0.5275 | 0.9172 | 0.0828 | model |
-| record_jitter |  | ≤ 30 ps |  | 31.17 | 34.47 |  | -4.469 | model |
-| record_offset |  | ≤ 1.5 mV |  | 9.713 | 11.88 |  | -10.38 | model |
+| record_jitter |  | ≤ 30 ps |  | 22.13 | 24.63 |  | 5.374 | model |
+| record_offset |  | ≤ 1.5 mV |  | 6.009 | 6.487 |  | -4.987 | model |
 <!-- end of results -->
 
 Rows that are not met, or whose parts are not built, are listed with their reasons in `signoff/pending` and under Limitations below.
@@ -90,7 +90,7 @@ Rows that are not met, or whose parts are not built, are listed with their reaso
 
 ![Gain against frequency](plots/gain.png)
 
-The NICs lift both the gain and the bandwidth. Without them (the same core with its NIC instances left out, schematic only) the gain is about 9 dB lower, because each NIC's parallel resistor also presents a negative resistance at DC, and the bandwidth at tt falls from 2.7 to 1.8 GHz (ac bench, `gain_nonic_db` and `bw_nonic_ghz`, in the clean-clone CI run of commit bd961d9). The offset loop sets the low-frequency corner (see Offset cancellation).
+The NICs lift both the gain and the bandwidth. Without them (the same core with its NIC instances left out, schematic only) the gain is about 9 dB lower, because each NIC's parallel resistor also presents a negative resistance at DC, and the bandwidth at tt falls from 2.6 to 1.8 GHz (ac bench, `gain_nonic_db` and `bw_nonic_ghz`, in the clean-clone CI run of commit e2e4b4a). The offset loop sets the low-frequency corner (see Offset cancellation).
 
 ## Data path
 
@@ -100,7 +100,7 @@ The eye above is the corner with the most jitter at 40 mVppd, two PRBS7 patterns
 
 ![Model eye over the transistors'](plots/model_eye.png)
 
-The Python model is fitted at each corner to block simulations of the extracted chain, the buffer and the loop (see the README's Model section). On the same two PRBS7 patterns from the settled loop it gives the jitter within the model_jitter row's 5 ps of the transistors at every corner and input. Over 100 patterns it gives an eye opening of 813 to 970 mVppd and a bit-error estimate below 10^-1000 at 40 mVppd, from the .noise estimate of the input-referred noise (198 to 289 uV rms to 2 GHz) (the clean-clone CI run of commit bd961d9).
+The Python model is fitted at each corner to block simulations of the extracted chain, the buffer and the loop (see the README's Model section). On the same two PRBS7 patterns from the settled loop it gives the jitter within the model_jitter row's 5 ps of the transistors at every corner and input. Over 100 patterns it gives an eye opening of 813 to 969 mVppd and a bit-error estimate below 10^-1000 at 40 mVppd, from the .noise estimate of the input-referred noise (198 to 289 uV rms to 2 GHz) (the clean-clone CI run of commit e2e4b4a).
 
 ## Power-down and wake-up
 
@@ -128,7 +128,7 @@ bias_ok is held low by a weak keeper at any supply below its trip, and a weak cl
 
 ## Offset cancellation
 
-The loop senses the swing stage's outputs through an RC low-pass (2.4 MOhm a side and 2.6 pF of MIM across the two sides, after 167 kOhm that stays in fast settle) and a gain stage, and a feedback pair injects the correction at the input stage's loads. In fast settle the 2.4 MOhm is shorted and the loop settles about fifteen times faster (loop bench: unity-gain frequency 0.46 to 0.93 MHz in normal mode and 6.7 to 13.8 MHz in fast settle). The residual input offset with no data is the offset row's figure. In normal mode the closed loop's low-frequency corner is 0.45 to 0.92 MHz over the four corners (loop_corner row, from the model's fit of the loop, and the loop bench's figures above, both in the clean-clone CI run of commit bd961d9), so a run of seven equal bits droops by under 2%.
+The loop senses the swing stage's outputs through an RC low-pass (2.4 MOhm a side and 2.6 pF of MIM across the two sides, after 167 kOhm that stays in fast settle) and a gain stage, and a feedback pair injects the correction at the input stage's loads. In fast settle the 2.4 MOhm is shorted and the loop settles about fifteen times faster (loop bench: unity-gain frequency 0.46 to 0.93 MHz in normal mode and 6.7 to 13.8 MHz in fast settle). The residual input offset with no data is the offset row's figure. In normal mode the closed loop's low-frequency corner is 0.45 to 0.92 MHz over the four corners (loop_corner row, from the model's fit of the loop, and the loop bench's figures above, both in the clean-clone CI run of commit e2e4b4a), so a run of seven equal bits droops by under 2%.
 
 Under limiting data the loop sees only the timing of the crossings, and it nulls the mean of the limited output. PRBS7's one-bit imbalance and mismatch of the limited levels shift that mean, so the loop settles to a residual input offset of several millivolts (offset_data row, not met). What the CDR sees of it is the duty cycle and jitter of the settled output, which the model's long record gives (model_record rows).
 
@@ -140,10 +140,9 @@ The NIC chain, `la_chain`, is drawn by a Magic Tcl script with common-centroid i
 
 ## Limitations
 
-The following rows are not met in the clean-clone CI run of commit bd961d9 and are listed in `signoff/pending`:
+The following rows are not met in the clean-clone CI run of commit e2e4b4a and are listed in `signoff/pending`:
 
-- offset_data and record_offset: under limiting data the offset loop nulls the mean of the limited output, so the residual input offset is several millivolts (up to 12.9 mV at 300 mVppd). No loop gain meets the 1.5 mV row.
-- record_jitter: the model's long record gives up to 34.5 ps of jitter at 40 mVppd (ss_hot) from that residual offset, against 30 ps. More loop gain was tried in the model and did not help, because mismatch of the swing stage's limited levels dominates.
+- offset_data and record_offset: under limiting data the offset loop nulls the mean of the limited output, so the residual input offset is several millivolts (up to 9.7 mV at 300 mVppd). No loop gain meets the 1.5 mV row. The jitter that this residual causes in the model's long record (record_jitter) is within its 30 ps, at up to 24.6 ps at 40 mVppd (ss_hot).
 - false_ready_slow: on a 10 us supply ramp with en high, ready rises before the bias current is within 10% of its final value at tt, ss_hot and ff_cold. Hold en low until the supply is inside its range.
 - The crossings in doc/crossings.md: tail headroom at ss with resistors and capacitors low (-103 mV against 50 mV) and at ff, 1.62 V, 85 C with resistors low (36.5 mV), and false_ready_slow at all three crossings. The headroom attempts are in the design notes.
 - The figures use the chain's capacitance-only extraction. Its resistance extraction is run outside CI (`make layout-drop`, see Layout).

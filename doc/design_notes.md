@@ -136,7 +136,9 @@ The bench's open-loop dc sweep of the input offset (401 points) needed gmin step
 
 Under PRBS7 the mean of the limited output at zero input offset is not zero. The pattern has 64 ones to 63 zeros, and the limited levels of a mismatch sample differ. Referred to the input through the data slope this is 0.03 to 5.7 mV at 40 mVppd and 1 to 45 mV at 300 mVppd over the twenty samples at ss_cold and ss_hot. A loop that nulls the sensed mean adds that shift in full as its gain grows and keeps the raw offset as its gain falls, so the worst sample can never be better than the smaller of the two. With the committed loop the worst sample leaves 5.6 and 14.0 mV at ss_cold and 5.2 and 15.5 mV at ss_hot (40 and 300 mVppd, `signoff sim signoff/nic_la.toml offset_data --samples 20`). Rescaling each sample's loop gain over these figures gives no better than 5.0 and 8.8 mV, and gain after the filter gave 4.6 mV at ss_cold and 40 mVppd. Even a linear sensing node keeps 1.18 mV of imbalance shift at 300 mVppd. The row stays open.
 
-The model's long record (record_jitter and record_offset) misses for the same reason, with the residual offset setting up to 31 ps of pulse-width distortion at 40 mVppd. Two loop variants with about seven times the committed loop's gain were taken through the model's long record on copies of la_offset, and neither lowered the worst samples, because the mismatch of the swing stage's limited levels, not the loop gain, sets the residual. Those runs were not kept. A loop that nulls against the midpoint of the sensed high and low levels, rather than their mean, is the change that the model points to, and it is not built.
+The model's long record (record_jitter and record_offset) missed for the same reason, with the residual offset setting up to 31 ps of pulse-width distortion at 40 mVppd. Two loop variants with about seven times the committed loop's gain were taken through the model's long record on copies of la_offset, and neither lowered the worst samples, because the mismatch of the swing stage's limited levels, not the loop gain, sets the residual. Those runs were not kept. A loop that nulls against the midpoint of the sensed high and low levels, rather than their mean, is the change that the model points to, and it is not built.
+
+With the lvt NIC capacitors (see "NIC capacitors at the fast crossing with resistors high") the worst samples fell to 9.70 and 9.65 mV at 300 mVppd and 5.08 and 3.54 mV at 40 mVppd (ss_cold, ss_hot), record_offset to 6.5 mV, and record_jitter to 22.1 and 24.6 ps, which meets its 30 ps (clean-clone CI run of e2e4b4a). The limited levels of the NIC stages moved with the capacitors, and with them the shift of the sensed mean. That mechanism was not traced further. offset_data and record_offset still miss for the cause above.
 
 ## bias_ok trip read from a dc sweep
 
@@ -146,7 +148,7 @@ The bias_trip bench swept the supply in `dc` through the detector, whose pull-do
 
 The clean-clone CI run took about 35 minutes, over its 30-minute aim. A whole `signoff run signoff/nic_la.toml` here took 32.8 minutes of wall time and 225 minutes of CPU, of which the link bench took about 4300 s (eight runs of 6 to 9 minutes), startup 2200 s, offset_data and bias_trip about 2700 s each and wake 1450 s. The bias_trip bench now runs a supply ramp (see "bias_ok trip read from a dc sweep"). The transient benches now use ngspice's KLU solver. At tt the link run at 40 mVppd took 305 s against 367 s and the wake and startup runs 628 s against 837 s of CPU, with every printed figure equal to the last digit (`signoff sim` with both decks). KLU is not used for .noise, which it breaks.
 
-The CI run of 6d81d7a still took 1978 s, with 1783 s in the nic_la spec check and about 14,000 s of its CPU spread evenly over the eight cores. The largest shares were offset_data (80 runs, 3500 s), link (3300 s) and startup (2150 s). In the link bench the wake-up to 1.1 us takes 71 s of a 416 s run at tt, so the data window's 10 ps steps set its time, and it is left as it is. offset_data and model_record now run both input amplitudes in one run, so the operating point, the loop gain, the raw offset and the block simulations are found once per sample, and their rows hold the worse of the two amplitudes. offset_data's transients now step at up to 40 ps. At ss_cold with no mismatch this gives 0.895 and 2.487 mV of residual at 40 and 300 mVppd against 0.890 and 2.466 mV with 20 ps steps, in 67 s against 104 s for the two runs (`signoff sim signoff/nic_la.toml offset_data`, both decks). The loop_corner row now comes from a bench of its own, `model_loop`, which builds the model and prints the corner without the transistor eye, so the planted filter fault reruns about 18 s a corner instead of the model bench's two minutes. The clean-clone CI run of bd961d9, with these changes and the drawn supply grid, exited 0 in 1673 s, with 1587 s in the nic_la spec check and 26 s in its faults, against 1783 s and 142 s before.
+The CI run of 6d81d7a still took 1978 s, with 1783 s in the nic_la spec check and about 14,000 s of its CPU spread evenly over the eight cores. The largest shares were offset_data (80 runs, 3500 s), link (3300 s) and startup (2150 s). In the link bench the wake-up to 1.1 us takes 71 s of a 416 s run at tt, so the data window's 10 ps steps set its time, and it is left as it is. offset_data and model_record now run both input amplitudes in one run, so the operating point, the loop gain, the raw offset and the block simulations are found once per sample, and their rows hold the worse of the two amplitudes. offset_data's transients now step at up to 40 ps. At ss_cold with no mismatch this gives 0.895 and 2.487 mV of residual at 40 and 300 mVppd against 0.890 and 2.466 mV with 20 ps steps, in 67 s against 104 s for the two runs (`signoff sim signoff/nic_la.toml offset_data`, both decks). The loop_corner row now comes from a bench of its own, `model_loop`, which builds the model and prints the corner without the transistor eye, so the planted filter fault reruns about 18 s a corner instead of the model bench's two minutes. The clean-clone CI run of bd961d9, with these changes and the drawn supply grid, exited 0 in 1673 s, with 1587 s in the nic_la spec check and 26 s in its faults, against 1783 s and 142 s before. The clean-clone CI run of e2e4b4a, with the lvt NIC capacitors and no change to any bench's steps, took 719 s, with 657 s in the nic_la spec check, against 1610 s for the CI run of f0f57e0. Its transient runs, summed from their run folders' file times, took 1434 s for link, 1104 s for startup, 793 s for offset_data and 546 s for wake. The standard capacitors sat close to threshold, where their capacitance changes fastest with voltage, and that is the likely cause of the longer runs before, but it was not traced.
 
 ## Offset loop corner at ff_cold
 
