@@ -201,7 +201,7 @@ Each attempt below was simulated at ss_rc_low with the chain's schematic copy in
 
 | Attempt | Least margin at ss_rc_low | Result |
 |---|---|---|
-| every nfet on vbn and vbir, with their diodes, at L = 0.25 instead of 0.5 | -0.6 mV (NIC off-side tails, 0 to 24 mV), every other tail 72 mV or more | 39.0 dB and 2.18 GHz at ss_hot; 121 mV at ff_hot_low |
+| every nfet with its gate on vbn or vbir, with their diodes, at half its length (L = 0.25 instead of 0.5; the detector's L = 1 probe at 0.5) | -0.6 mV (NIC off-side tails, 0 to 24 mV), every other tail 72 mV or more | 39.0 dB and 2.18 GHz at ss_hot; 121 mV at ff_hot_low |
 | the same devices twice as wide at L = 0.5 | -49 mV | 39.4 dB and 2.28 GHz at ss_hot; 94 mV at ff_hot_low |
 | NIC resistor 1200, 1000 and 875 ohm at k = 1 instead of 1750 | -72, -66 and -67 mV (the buffer sink at the last two), NIC tails -48 and -28 mV at the last two | halving the resistor gained the NIC tails 77 mV, less than half of the 175 mV by which its drop fell |
 | L = 0.25 lines with the 875 ohm NIC resistor | 69 mV, met | 44.3 dB and 1.22 GHz at ss_hot against the 1.6 GHz row, because the NIC's low-frequency gain grows while its high-frequency gain does not |
