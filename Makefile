@@ -10,11 +10,15 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 all: netlists benches
 
-benches: $(BUILD)/benches/prbs7.spice $(BUILD)/benches/la_chain_ref.spice $(BUILD)/benches/la_chain_nonic.spice
+benches: $(BUILD)/benches/prbs7.spice $(BUILD)/benches/prbs7_low.spice $(BUILD)/benches/la_chain_ref.spice $(BUILD)/benches/la_chain_nonic.spice
 
 $(BUILD)/benches/prbs7.spice: nicla/prbs.py
 	@mkdir -p $(@D)
 	python3 -m nicla.prbs $@
+
+$(BUILD)/benches/prbs7_low.spice: nicla/prbs.py
+	@mkdir -p $(@D)
+	python3 -m nicla.prbs --rate 0 --node data_low $@
 
 # the chain over its leaf schematics under another name, so that a bench can
 # hold it beside the extracted chain for device figures

@@ -7,8 +7,10 @@ xtia tiap tian data 0 cm tia_model
 vsensep tiap inp 0
 vsensen tian inn 0
 ven en 0 {vdd}
-xdut vdd 0 inp inn outp outn en fast bias_ok hold la_core
+xdut vdd 0 inp inn outp outn en fast bias_ok hold rate_q trim_q_0 trim_q_1 trim_q_2 la_core
 .include $ROOT/benches/woken.spice
+.include $ROOT/benches/range.spice
+xrange vdd 0 rate_q trim_q_0 trim_q_1 trim_q_2 range_ties
 cloadp outp 0 50f
 cloadn outn 0 50f
 
@@ -18,7 +20,7 @@ cloadn outn 0 50f
 .include $ROOT/build/xschem/la_stage_in.spice
 .include $ROOT/build/xschem/la_stage_nic.spice
 xtia_nonic inp_nonic inn_nonic data 0 cm tia_model
-xnonic vdd 0 inp_nonic inn_nonic outp_nonic outn_nonic en fast_nonic bias_ok_nonic hold_nonic la_core_nonic
+xnonic vdd 0 inp_nonic inn_nonic outp_nonic outn_nonic en fast_nonic bias_ok_nonic hold_nonic rate_q trim_q_0 trim_q_1 trim_q_2 la_core_nonic
 xwoken_nonic 0 0 vdd vdd woken_hi_nonic fast_nonic sky130_fd_sc_hd__conb_1
 xokload_nonic bias_ok_nonic 0 0 vdd vdd bias_ok_b_nonic sky130_fd_sc_hd__inv_1
 cw_fast_nonic fast_nonic 0 5f

@@ -1,7 +1,12 @@
 bias_trip: supply at which bias_ok rises on a slow supply ramp, la_bias alone with enable high
+
+.param rate=1 trim=4
+
 vdd vdd 0 pwl(0 0 100u {vdd} 110u {vdd})
 vss vss 0 0
-xbias vdd vss vdd vbn vbir bias_ok hold la_bias
+xbias vdd vss vdd vbn vbir bias_ok hold vbt rate_q trim_q_0 trim_q_1 trim_q_2 la_bias
+.include $ROOT/benches/range.spice
+xrange vdd 0 rate_q trim_q_0 trim_q_1 trim_q_2 range_ties
 xokload bias_ok 0 0 vdd vdd bias_ok_b sky130_fd_sc_hd__inv_1
 
 * unit probes at a typical tail drain, for the lines' current at the end of the ramp

@@ -7,13 +7,17 @@ headroom: tail and sink margins of nic_la, full-swing input at the low end of th
 .include $ROOT/build/xschem/la_stage_nic.spice
 .include $ROOT/build/xschem/la_nic.spice
 
+.param rate=1 trim=4
+
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd - 0.5}
 vdata data 0 dc 0.3
 xtia inp inn data 0 cm tia_model
 ven en 0 {vdd}
-xdut vdd 0 inp inn outp outn en fast bias_ok hold la_core
+xdut vdd 0 inp inn outp outn en fast bias_ok hold rate_q trim_q_0 trim_q_1 trim_q_2 la_core
 .include $ROOT/benches/woken.spice
+.include $ROOT/benches/range.spice
+xrange vdd 0 rate_q trim_q_0 trim_q_1 trim_q_2 range_ties
 cloadp outp 0 50f
 cloadn outn 0 50f
 
@@ -21,7 +25,7 @@ cloadn outn 0 50f
 * spice/la_chain.spice, on the same input and bias lines. The extracted chain's
 * devices are renumbered, so V_DSAT comes from the reference device at the same
 * gate voltage and V_DS from the chain's own node.
-xref vdd 0 inp inn rout4p rout4n rfbp rfbn xdut.vbn xdut.vbir la_chain_ref
+xref vdd 0 inp inn rout4p rout4n rfbp rfbn xdut.vbn xdut.vbt xdut.vbir rate_q xdut.rate_b la_chain_ref
 
 .control
 set num_threads=1

@@ -2,21 +2,30 @@
 
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd - 0.4 + cm_shift}
-xtia inp inn data 0 cm tia_model gain={vin}
+xtia inp inn data_sent 0 cm tia_model gain={vin}
 ven ens 0 pwl(0 0 50n 0 50.5n {vdd})
 ren ens en 50
 vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 rclk clks clk 50
-xdut vdd 0 inp inn outp outn en clk ready nic_la
+xdut vdd 0 inp inn outp outn en clk ready rate trim_0 trim_1 trim_2 nic_la
+.include $ROOT/benches/range.spice
+xrange vdd 0 rate trim_0 trim_1 trim_2 range_ties
 cloadp outp 0 50f
 cloadn outn 0 50f
 xreadyload ready 0 0 vdd vdd readyb sky130_fd_sc_hd__inv_1
 xokload xdut.bias_ok 0 0 vdd vdd okb sky130_fd_sc_hd__inv_1
 
-* step control: the charge of this capacitor limits the time step to about
-* 10 ps from the first bit on, so the wake-up before it runs with long steps
-vstep tick 0 sin(0 1 12.5g 1.1u)
+* PRBS7 at the selected range's bit time
+.include $ROOT/build/benches/prbs7.spice
+.include $ROOT/build/benches/prbs7_low.spice
+bdata data_sent 0 v = {rate} * v(data) + {1 - rate} * v(data_low)
+
+* step control: the charge of this capacitor limits the time step to about a
+* fortieth of a bit from the first bit on, so the wake-up before it runs with
+* long steps
+vstep tick 0 sin(0 1 {6.25g * (1 + rate)} 1.1u)
 cstep tick 0 10f
+.csparam stop = {rate == 1 ? 1.258u : 1.416u}
 
 * KLU gives the same figures as the default solver, 17 to 25% faster
 .option method=gear klu
@@ -25,7 +34,7 @@ cstep tick 0 10f
 set num_threads=1
 echo "circuit: schematic"
 save v(outp) v(outn) v(ready)
-tran 10p 1.258u 0 1n
+tran 10p $&stop 0 1n
 let dout = v(outp) - v(outn)
 let ready = v(ready)
 set wr_singlescale

@@ -2,7 +2,8 @@ link_cm: nic_la link with the input common mode moved by cm_shift
 .include $ROOT/spice/la_chain.spice
 .include $ROOT/spice/nic_la.spice
 .include $ROOT/benches/tia_model.spice
-.include $ROOT/build/benches/prbs7.spice
+
+.param rate=1 trim=4
 
 .include $ROOT/benches/link_body.spice
 .end

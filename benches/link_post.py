@@ -13,8 +13,9 @@ from nicla.waveform import WaveformError, read_wrdata
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    unit = prbs.unit_interval(int(float(os.environ.get("SIGNOFF_RATE", "1"))))
     first, last = prbs.measured_range()
-    end = prbs.DATA_START + (last + 4) * prbs.UNIT_INTERVAL
+    end = prbs.DATA_START + (last + 4) * unit
     try:
         wave = read_wrdata(os.path.join(folder, "link.dat"), ["dout", "ready"], min_end=end)
     except WaveformError as error:
@@ -22,7 +23,7 @@ def main():
         return 1
 
     result = measure_link(wave["time"], wave["dout"], prbs.sent_bits(), prbs.DATA_START,
-                          prbs.UNIT_INTERVAL, first, last, ready=wave["ready"],
+                          unit, first, last, ready=wave["ready"],
                           ready_threshold=vdd / 2)
     print("bits = %d" % result.bits)
     print("errors = %d" % result.errors)

@@ -1,6 +1,8 @@
 offset loop return ratio, broken at the feedback pair gates
 .include $ROOT/spice/la_chain.spice
 
+.param rate=1 trim=4
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
@@ -13,12 +15,15 @@ rtn cm inn 200
 ctp inp 0 250f
 ctn inn 0 250f
 
-xchain vdd vss inp inn senp senn fbp fbn vbn vbir la_chain
-xbuf vdd vss senp senn outp outn vbn en la_outbuf
+xchain vdd vss inp inn senp senn fbp fbn vbn vbt vbir rate_q rate_b la_chain
+xbuf vdd vss senp senn outp outn vbt en rate_q la_outbuf
 cload_p outp 0 50f
 cload_n outn 0 50f
-xloop vdd vss senp senn lpp lpn gp gn fbp fbn vbn fast la_offset
-xbias vdd vss en vbn vbir bias_ok hold la_bias
+xloop vdd vss senp senn lpp lpn gp gn fbp fbn vbt fast la_offset
+xbias vdd vss en vbn vbir bias_ok hold vbt rate_q trim_q_0 trim_q_1 trim_q_2 la_bias
+.include $ROOT/benches/range.spice
+xrange vdd 0 rate_q trim_q_0 trim_q_1 trim_q_2 range_ties
+xrate_b rate_q 0 0 vdd vdd rate_b sky130_fd_sc_hd__inv_1
 
 * loop break: closed at dc, differential test signal through the capacitors
 lbreak_p lpp gp 1e9

@@ -5,6 +5,8 @@ nic stability bench
 .include $ROOT/build/xschem/la_stage_nic.spice
 .include $ROOT/build/xschem/la_nic.spice
 
+.param rate=1 trim=4
+
 .param vcm = {vdd - 0.4}
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -12,9 +14,12 @@ vss vss 0 0
 * enable, bias and output buffers
 ven enable 0 dc {vdd} pwl(0 0 20n 0 21n {vdd})
 ren enable en 100
-xbias vdd vss en vbn vbir bias_ok hold la_bias
+xbias vdd vss en vbn vbir bias_ok hold vbt rate_q trim_q_0 trim_q_1 trim_q_2 la_bias
+.include $ROOT/benches/range.spice
+xrange vdd 0 rate_q trim_q_0 trim_q_1 trim_q_2 range_ties
+xrate_b rate_q 0 0 vdd vdd rate_b sky130_fd_sc_hd__inv_1
 xokload bias_ok 0 0 vdd vdd bias_ok_b sky130_fd_sc_hd__inv_1
-xbuf vdd vss outp4 outn4 outp outn vbn en la_outbuf
+xbuf vdd vss outp4 outn4 outp outn vbt en rate_q la_outbuf
 coutp outp 0 50f
 coutn outn 0 50f
 
@@ -28,7 +33,7 @@ ctn inn 0 250f
 
 * the chain as built (schematic or extracted), for the latch test and the
 * capacitor bias
-xchain vdd vss inp inn outp4 outn4 fbp fbn vbn vbir la_chain
+xchain vdd vss inp inn outp4 outn4 fbp fbn vbn vbt vbir rate_q rate_b la_chain
 
 * Reference chain from the leaf schematics, written by make from
 * spice/la_chain.spice. The return ratio takes both admittances from it,
@@ -39,8 +44,8 @@ rrn vcm_ref rinn 200
 crp rinp 0 250f
 crn rinn 0 250f
 vref vcm_ref 0 {vcm}
-xref vdd vss rinp rinn r4p r4n rfbp rfbn vbn vbir la_chain_ref
-xrbuf vdd vss r4p r4n routp routn vbn en la_outbuf
+xref vdd vss rinp rinn r4p r4n rfbp rfbn vbn vbt vbir rate_q rate_b la_chain_ref
+xrbuf vdd vss r4p r4n routp routn vbt en rate_q la_outbuf
 crefp routp 0 50f
 crefn routn 0 50f
 
@@ -57,16 +62,16 @@ in4 0 r4n dc 0 ac 0
 * nic copies held at the operating point of the reference stage outputs
 vcp1 cp1 0 dc 0 ac 0
 vcn1 cn1 0 dc 0 ac 0
-xc1 vdd vss cp1 cn1 vbn la_nic k=0.8
+xc1 vdd vss cp1 cn1 vbn rate_q la_nic k=0.8
 vcp2 cp2 0 dc 0 ac 0
 vcn2 cn2 0 dc 0 ac 0
-xc2 vdd vss cp2 cn2 vbn la_nic k=0.64
+xc2 vdd vss cp2 cn2 vbn rate_q la_nic k=0.64
 vcp3 cp3 0 dc 0 ac 0
 vcn3 cn3 0 dc 0 ac 0
-xc3 vdd vss cp3 cn3 vbn la_nic k=0.512
+xc3 vdd vss cp3 cn3 vbn rate_q la_nic k=0.512
 vcp4 cp4 0 dc 0 ac 0
 vcn4 cn4 0 dc 0 ac 0
-xc4 vdd vss cp4 cn4 vbn la_nic k=0.4096 c=0.5 t=0.5
+xc4 vdd vss cp4 cn4 vbn rate_q la_nic k=0.4096 c=0.5 t=0.5
 
 .control
 set num_threads=1

@@ -3,13 +3,18 @@ noise: input-referred noise of nic_la, 1 MHz to 2 GHz, TIA resistors noiseless
 .include $ROOT/spice/nic_la.spice
 .include $ROOT/benches/tia_model.spice
 
+.param rate=1 trim=4
+
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd-0.4}
 vdata data 0 dc 0 ac 1
 xtia inp inn data 0 cm tia_model noisy=0
 ven en 0 {vdd}
-xdut vdd 0 inp inn outp outn en fast bias_ok hold la_core
+xdut vdd 0 inp inn outp outn en fast bias_ok hold rate_q trim_q_0 trim_q_1 trim_q_2 la_core
 .include $ROOT/benches/woken.spice
+.include $ROOT/benches/range.spice
+xrange vdd 0 rate_q trim_q_0 trim_q_1 trim_q_2 range_ties
+
 cloadp outp 0 50f
 cloadn outn 0 50f
 

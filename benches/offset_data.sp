@@ -3,6 +3,8 @@ offset_data: offset loop gain and residual input offset under PRBS7 data, loop b
 .include $ROOT/benches/tia_model.spice
 .include $ROOT/build/benches/prbs7.spice
 
+.param rate=1 trim=4
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
@@ -15,12 +17,15 @@ edata dsum doff data 0 0.3
 voff doff 0 dc 0
 xtia inp inn dsum 0 cm tia_model
 
-xchain vdd vss inp inn senp senn fbp fbn vbn vbir la_chain
-xbuf vdd vss senp senn outp outn vbn en la_outbuf
+xchain vdd vss inp inn senp senn fbp fbn vbn vbt vbir rate_q rate_b la_chain
+xbuf vdd vss senp senn outp outn vbt en rate_q la_outbuf
 cload_p outp 0 50f
 cload_n outn 0 50f
-xloop vdd vss senp senn lpp lpn gp gn fbp fbn vbn fast la_offset
-xbias vdd vss en vbn vbir bias_ok hold la_bias
+xloop vdd vss senp senn lpp lpn gp gn fbp fbn vbt fast la_offset
+xbias vdd vss en vbn vbir bias_ok hold vbt rate_q trim_q_0 trim_q_1 trim_q_2 la_bias
+.include $ROOT/benches/range.spice
+xrange vdd 0 rate_q trim_q_0 trim_q_1 trim_q_2 range_ties
+xrate_b rate_q 0 0 vdd vdd rate_b sky130_fd_sc_hd__inv_1
 xokload bias_ok 0 0 vdd vdd bias_ok_b sky130_fd_sc_hd__inv_1
 
 * loop break: closed for the operating point, then the gates are held by

@@ -3,6 +3,8 @@ startup: la_bias start-up under its real loads, supply ramps and enable step
 .include $ROOT/spice/nic_la.spice
 .include $ROOT/benches/tia_model.spice
 
+.param rate=1 trim=4
+
 * whole circuit: 10 us supply ramp with enable high, then enable low from
 * 10.6 us to 11.2 us and an enable step at 11.2 us; the clock and the TIA common
 * mode follow the supply, and ready drives a kit inverter as the CDR input does
@@ -17,7 +19,9 @@ rena ena en_a 50
 vclk clks 0 pulse(0 1 10n 100p 100p 9.9n 20n)
 bclk clkr 0 v = v(clks) * v(vdda)
 rclk clkr clk_a 50
-xdut_a vdda 0 inpa inna outpa outna en_a clk_a ready_a nic_la
+xdut_a vdda 0 inpa inna outpa outna en_a clk_a ready_a rate_a trim_a0 trim_a1 trim_a2 nic_la
+.include $ROOT/benches/range.spice
+xrange_a vdda 0 rate_a trim_a0 trim_a1 trim_a2 range_ties
 xreadyload_a ready_a 0 0 vdda vdda readyb_a sky130_fd_sc_hd__inv_1
 cloadpa outpa 0 50f
 cloadna outna 0 50f
@@ -29,7 +33,8 @@ rsb sb vddb 0.5
 bcmb cmb 0 v = max(v(vddb) - 0.4, 0)
 xtia_b inpb innb data 0 cmb tia_model
 renb vddb en_b 100
-xcore_b vddb 0 inpb innb outpb outnb en_b fast_b ok_b hold_b la_core
+xcore_b vddb 0 inpb innb outpb outnb en_b fast_b ok_b hold_b rate_b trim_b0 trim_b1 trim_b2 la_core
+xrange_b vddb 0 rate_b trim_b0 trim_b1 trim_b2 range_ties
 xfast_b 0 0 vddb vddb fast_b lo_b sky130_fd_sc_hd__conb_1
 xokload_b ok_b 0 0 vddb vddb okb_b sky130_fd_sc_hd__inv_1
 cok_b ok_b 0 5f

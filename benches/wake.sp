@@ -3,6 +3,8 @@ wake: nic_la wake-up with 5 mV input offset, enable step and supply ramp
 .include $ROOT/spice/nic_la.spice
 .include $ROOT/benches/tia_model.spice
 
+.param rate=1 trim=4
+
 * enable step at 50 ns, supply steady
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd-0.4}
@@ -12,7 +14,9 @@ ven ens 0 pwl(0 0 50n 0 50.5n {vdd})
 ren ens en 50
 vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 rclk clks clk 50
-xdut vdd 0 inp inn outp outn en clk ready nic_la
+xdut vdd 0 inp inn outp outn en clk ready rate trim_0 trim_1 trim_2 nic_la
+.include $ROOT/benches/range.spice
+xrange vdd 0 rate trim_0 trim_1 trim_2 range_ties
 cloadp outp 0 50f
 cloadn outn 0 50f
 
@@ -24,7 +28,8 @@ xtia2 inp2 inn2 data 0 cm2 tia_model
 ren2 vdd2 en2 50
 bclk2 clks2 0 v = v(clks) * v(vdd2) / {vdd}
 rclk2 clks2 clk2 50
-xdut2 vdd2 0 inp2 inn2 outp2 outn2 en2 clk2 ready2 nic_la
+xdut2 vdd2 0 inp2 inn2 outp2 outn2 en2 clk2 ready2 rate2 trim2_0 trim2_1 trim2_2 nic_la
+xrange2 vdd2 0 rate2 trim2_0 trim2_1 trim2_2 range_ties
 cloadp2 outp2 0 50f
 cloadn2 outn2 0 50f
 

@@ -2,8 +2,12 @@ module la_seq (
     input  logic clk,
     input  logic en,
     input  logic bias_ok,
+    input  logic rate,
+    input  logic [2:0] trim,
     output logic fast,
-    output logic ready
+    output logic ready,
+    output logic rate_q,
+    output logic [2:0] trim_q
 );
 
     localparam int FastClocks = 16;
@@ -36,5 +40,10 @@ module la_seq (
             fast <= count < FastClocks - 1;
             ready <= count == LastCount;
         end
+
+    always_ff @(posedge clk) begin
+        rate_q <= rate;
+        trim_q <= trim;
+    end
 
 endmodule

@@ -1147,6 +1147,11 @@ C {devices/opin.sym} -300 120 0 0 {name=p4 lab=vbn}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=vbir}
 C {devices/opin.sym} -300 200 0 0 {name=p6 lab=bias_ok}
 C {devices/opin.sym} -300 240 0 0 {name=p7 lab=hold}
+C {devices/opin.sym} -300 280 0 0 {name=p8 lab=vbt}
+C {devices/ipin.sym} -300 320 0 0 {name=p9 lab=rate_q}
+C {devices/ipin.sym} -300 360 0 0 {name=p10 lab=trim_q_0}
+C {devices/ipin.sym} -300 400 0 0 {name=p11 lab=trim_q_1}
+C {devices/ipin.sym} -300 440 0 0 {name=p12 lab=trim_q_2}
 T {second vbn unit} 1680 2620 0 0 0.2 0.2 {}
 T {mismatch by Pelgrom's law, sigma(dI/I) = A_I / sqrt(W L), A_I from 60 kit mismatch draws at ss_cold:
 nfet_01v8 L=0.5 4.1 %um, nfet_01v8 L=1 5.0 %um, pfet_01v8_lvt L=2 6.0 %um
@@ -1154,3 +1159,52 @@ ratio check, 1.32 at ss_cold: MDN1+MDN1B 2.9% against MN3 2.0%, MDP1 0.84% again
   sigma 3.7%, margin ln(1.32) = 27.8% = 7.5 sigma
 servo check, 1.35: MDN2 and MLA 3.5% each, the MLA/MLB split 2.5%, MDP2 1.8% and MT 1.5%,
   sigma 6.0%, margin ln(1.35) = 30.0% = 5.0 sigma} 1880 2520 0 0 0.2 0.2 {}
+
+T {vbt line} 2000 4120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 4200 0 0 {name=MP3T
+W=78
+L=2
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 4200 0 0 {name=l901 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 2060 4170 0 1 {name=l902 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2060 4230 0 1 {name=l903 sig_type=std_logic lab=vbt}
+C {devices/lab_pin.sym} 2060 4200 0 1 {name=l904 sig_type=std_logic lab=vdd}
+T {copy of the vbn line} 2080 4220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 4200 0 0 {name=MN3T
+W=8
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2220 4200 0 0 {name=l905 sig_type=std_logic lab=vbt}
+C {devices/lab_pin.sym} 2260 4170 0 1 {name=l906 sig_type=std_logic lab=vbt}
+C {devices/lab_pin.sym} 2260 4230 0 1 {name=l907 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2260 4200 0 1 {name=l908 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 4200 0 0 {name=MND3T
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2420 4200 0 0 {name=l909 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2460 4170 0 1 {name=l910 sig_type=std_logic lab=vbt}
+C {devices/lab_pin.sym} 2460 4230 0 1 {name=l911 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2460 4200 0 1 {name=l912 sig_type=std_logic lab=vss}
+T {vbt to vss} 2480 4220 0 0 0.2 0.2 {}

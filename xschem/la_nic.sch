@@ -9,6 +9,7 @@ C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=outp}
 C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=outn}
 C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=vbn}
+C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=rate_q}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W="'10*k'" L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l6 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=outn}

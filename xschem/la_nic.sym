@@ -23,5 +23,8 @@ T {outn} 75 54 0 1 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=vbn dir=in}
 L 4 -100 80 -80 80 {}
 T {vbn} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=rate_q dir=in}
+L 4 -100 100 -80 100 {}
+T {rate_q} -75 94 0 0 0.2 0.2 {}
 T {@symname} 0 105 0 0 0.2 0.2 {hcenter=true}
 T {@name} -80 -35 0 0 0.2 0.2 {}

@@ -14,7 +14,7 @@ C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=gp}
 C {devices/ipin.sym} -300 280 0 0 {name=p8 lab=gn}
 C {devices/opin.sym} -300 320 0 0 {name=p9 lab=fbp}
 C {devices/opin.sym} -300 360 0 0 {name=p10 lab=fbn}
-C {devices/ipin.sym} -300 400 0 0 {name=p11 lab=vbn}
+C {devices/ipin.sym} -300 400 0 0 {name=p11 lab=vbt}
 C {devices/ipin.sym} -300 440 0 0 {name=p12 lab=fast}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 280 550 0 0 {name=l49 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MGT W=4 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 490 0 0 {name=l51 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 500 520 0 0 {name=l52 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 500 520 0 0 {name=l52 sig_type=std_logic lab=vbt}
 C {devices/lab_pin.sym} 540 550 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 520 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {tail 2 units} 560 560 0 0 0.2 0.2 {}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 1060 550 0 0 {name=l61 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1060 520 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=MFT W=6 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 490 0 0 {name=l63 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 1280 520 0 0 {name=l64 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1280 520 0 0 {name=l64 sig_type=std_logic lab=vbt}
 C {devices/lab_pin.sym} 1320 550 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 520 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {tail 3 units} 1340 560 0 0 0.2 0.2 {}

@@ -10,8 +10,9 @@ C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -300 200 0 0 {name=p6 lab=outn}
-C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=vbn}
+C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=vbt}
 C {devices/ipin.sym} -300 280 0 0 {name=p8 lab=en}
+C {devices/ipin.sym} -300 320 0 0 {name=p9 lab=rate_q}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MFP W=36 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
@@ -20,7 +21,7 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {lvt follower for sink headroom} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MSP W=20 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=vbt}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {sink 10 units} 300 40 0 0 0.2 0.2 {}
@@ -38,7 +39,7 @@ C {devices/lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {lvt follower for sink headroom} 820 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MSN W=20 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=vbt}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {sink 10 units} 1080 40 0 0 0.2 0.2 {}

@@ -10,7 +10,8 @@ C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -300 200 0 0 {name=p6 lab=outn}
-C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=vbn}
+C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=vtail}
+C {devices/ipin.sym} -300 280 0 0 {name=p8 lab=rate_b}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=1.41 L="'(700 - 345.8/(1.41 + 0.156))*1.41/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l9 sig_type=std_logic lab=outp}
@@ -35,7 +36,7 @@ C {devices/lab_pin.sym} 800 0 0 0 {name=l21 sig_type=std_logic lab=vss}
 T {pair under 50 fF in} 820 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M3 W="'48'" L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l22 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l23 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} -20 220 0 0 {name=l23 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {tail 24 units} 40 260 0 0 0.2 0.2 {}

@@ -26,8 +26,11 @@ T {outp} 75 74 0 1 0.2 0.2 {}
 B 5 97.5 97.5 102.5 102.5 {name=outn dir=out}
 L 4 100 100 80 100 {}
 T {outn} 75 94 0 1 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=vbn dir=in}
+B 5 -102.5 117.5 -97.5 122.5 {name=vtail dir=in}
 L 4 -100 120 -80 120 {}
-T {vbn} -75 114 0 0 0.2 0.2 {}
+T {vtail} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=rate_b dir=in}
+L 4 -100 140 -80 140 {}
+T {rate_b} -75 134 0 0 0.2 0.2 {}
 T {@symname} 0 145 0 0 0.2 0.2 {hcenter=true}
 T {@name} -80 -35 0 0 0.2 0.2 {}

@@ -11,6 +11,7 @@ C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -300 200 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=vtail}
+C {devices/ipin.sym} -300 280 0 0 {name=p8 lab=rate_b}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W="'max((rw - 0.03)/2, min(rw, 0.69))'" L="'(2*r1/k - 345.8/(max((rw - 0.03)/2, min(rw, 0.69)) + 0.156))*max((rw - 0.03)/2, min(rw, 0.69))/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l9 sig_type=std_logic lab=outp}

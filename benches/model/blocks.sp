@@ -11,8 +11,10 @@ xtia tiap tian data 0 cm tia_model noisy=0
 vsensep tiap inp 0
 vsensen tian inn 0
 ven en 0 {vdd}
-xdut vdd 0 inp inn outp outn en fast bias_ok hold la_core
+xdut vdd 0 inp inn outp outn en fast bias_ok hold rate_q trim_q_0 trim_q_1 trim_q_2 la_core
 .include "@root@/benches/woken.spice"
+.include "@root@/benches/range.spice"
+xrange vdd 0 rate_q trim_q_0 trim_q_1 trim_q_2 range_ties
 cloadp outp 0 50f
 cloadn outn 0 50f
 

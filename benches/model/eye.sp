@@ -9,8 +9,10 @@ vdd vdd 0 {vdd}
 vcm cm 0 {vdd - 0.4}
 xtia inp inn data 0 cm tia_model gain={vin}
 ven en 0 {vdd}
-xdut vdd 0 inp inn outp outn en fast bias_ok hold la_core
+xdut vdd 0 inp inn outp outn en fast bias_ok hold rate_q trim_q_0 trim_q_1 trim_q_2 la_core
 .include "@root@/benches/woken.spice"
+.include "@root@/benches/range.spice"
+xrange vdd 0 rate_q trim_q_0 trim_q_1 trim_q_2 range_ties
 cloadp outp 0 50f
 cloadn outn 0 50f
 

@@ -13,12 +13,15 @@ vcm cm 0 {vdd - 0.4}
 voff doff 0 dc 0 pwl(0 0 1 0)
 xtia inp inn doff 0 cm tia_model
 
-xchain vdd vss inp inn senp senn fbp fbn vbn vbir la_chain
-xbuf vdd vss senp senn outp outn vbn en la_outbuf
+xchain vdd vss inp inn senp senn fbp fbn vbn vbt vbir rate_q rate_b la_chain
+xbuf vdd vss senp senn outp outn vbt en rate_q la_outbuf
 cload_p outp 0 50f
 cload_n outn 0 50f
-xloop vdd vss senp senn lpp lpn gp gn fbp fbn vbn fast la_offset
-xbias vdd vss en vbn vbir bias_ok hold la_bias
+xloop vdd vss senp senn lpp lpn gp gn fbp fbn vbt fast la_offset
+xbias vdd vss en vbn vbir bias_ok hold vbt rate_q trim_q_0 trim_q_1 trim_q_2 la_bias
+.include "@root@/benches/range.spice"
+xrange vdd 0 rate_q trim_q_0 trim_q_1 trim_q_2 range_ties
+xrate_b rate_q 0 0 vdd vdd rate_b sky130_fd_sc_hd__inv_1
 xokload bias_ok 0 0 vdd vdd bias_ok_b sky130_fd_sc_hd__inv_1
 
 * loop break: closed at dc through rbreak and lbreak for the operating point,
