@@ -56,6 +56,15 @@ def setting(name):
     return value
 
 
+def selected_range():
+    """The rate and trim parameters of the run, 2.5 Gb/s and code 4 unless signoff sets them."""
+    rate = int(float(os.environ.get("SIGNOFF_RATE", "1")))
+    trim = int(float(os.environ.get("SIGNOFF_TRIM", "4")))
+    if rate not in (0, 1) or not 0 <= trim <= 7:
+        raise BenchError("rate %d and trim %d are outside the macro's range" % (rate, trim))
+    return rate, trim
+
+
 def write_deck(name, folder, fields):
     text = (DECKS / name).read_text()
     for key, value in fields.items():
@@ -284,7 +293,10 @@ def main():
     try:
         folder = Path(setting("SIGNOFF_DIR"))
         netlist = setting("SIGNOFF_NETLIST")
-        fields = {"header": setting("SIGNOFF_HEADER"), "netlist": netlist, "root": ROOT}
+        rate, trim = selected_range()
+        if rate == 0 and not options.loop:
+            raise BenchError("the model's eye and long record are fitted at 2.5 Gb/s only; rate=0 is for --loop")
+        fields = {"header": setting("SIGNOFF_HEADER"), "netlist": netlist, "root": ROOT, "rate": rate, "trim": trim}
         print("circuit: la_chain from its %s, la_outbuf, la_offset and la_bias from their schematics" % circuit(netlist),
               flush=True)
 

@@ -1,4 +1,4 @@
-noise: input-referred noise of nic_la, 1 MHz to 2 GHz, TIA resistors noiseless
+noise: input-referred noise of nic_la from 1 MHz to 2 GHz and to 1 GHz, TIA resistors noiseless
 .include $ROOT/spice/la_chain.spice
 .include $ROOT/spice/nic_la.spice
 .include $ROOT/benches/tia_model.spice
@@ -26,5 +26,11 @@ setplot noise2
 let in_uv = inoise_total * 1e6
 let out_uv = onoise_total * 1e6
 print in_uv out_uv
+
+* to 1 GHz, for the low range
+noise v(outp,outn) vdata dec 20 1e6 1e9
+setplot noise4
+let in_1g_uv = inoise_total * 1e6
+print in_1g_uv
 .endc
 .end

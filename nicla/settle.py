@@ -73,3 +73,53 @@ def measure_wake(time, diff, ready, bias_ok, reference, threshold, period,
 def worst(results):
     """The slower wake-up; ties go to the first."""
     return max(results, key=lambda result: result.wake_s)
+
+
+@dataclass
+class ChangeResult:
+    change_s: float
+    ready_s: float
+    settled_s: float
+    peak_v: float
+    final_v: float
+    unsettled_while_ready: int
+
+
+def measure_change(time, diff, ready, step, threshold, period, band=0.1, step_grid=0.5e-9):
+    """A range change with ready high: from the pin step at step to ready back and the offset settled.
+
+    The error is the largest distance of the clock-period mean from its final
+    value after the step, and the offset is settled once the mean stays within
+    band of it. Ready must fall after the step and rise again; a grid point at
+    which ready is high while the mean is outside its band counts as unsettled.
+    """
+    time = np.asarray(time, dtype=float)
+    ready = np.asarray(ready, dtype=float)
+    if not step > time[0] or not step < time[-1]:
+        raise ValueError("the step lies outside the record")
+    if not np.interp(step, time, ready) > threshold:
+        raise ValueError("ready is low at the step")
+    after = time > step
+    low = np.nonzero(after & (ready < threshold))[0]
+    if low.size == 0:
+        raise ValueError("ready never falls after the step")
+    back = first_rise(time[low[0]:], ready[low[0]:], threshold)
+    if back is None:
+        raise ValueError("ready never rises again after the step")
+    if time[-1] - back < 4 * period:
+        raise ValueError("record ends too soon after ready")
+    if np.any(ready[time > back + period] < threshold):
+        raise ValueError("ready falls again")
+
+    grid, mean = running_mean(time, np.asarray(diff, dtype=float), period, step_grid)
+    final = mean[-1]
+    inside = (grid >= step) & np.isfinite(mean)
+    errors = np.abs(mean[inside] - final)
+    peak = mean[inside][np.argmax(errors)]
+    settled = settle_time(grid, mean, step, peak, final, band)
+    if settled is None:
+        raise ValueError("offset never settles after the step")
+    flag = np.interp(grid, time, ready) > threshold
+    outside = ~(np.abs(mean - final) <= band * abs(peak - final))
+    unsettled = int(np.any((grid > step) & (grid < settled) & flag & outside))
+    return ChangeResult(max(back, settled) - step, back - step, settled - step, peak, final, unsettled)

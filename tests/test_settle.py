@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nicla.settle import measure_wake, worst
+from nicla.settle import measure_change, measure_wake, worst
 
 PERIOD = 20e-9
 
@@ -76,3 +76,54 @@ def test_record_cut_after_ready_fails():
     time, diff, ready, ok = record(16e-9, 300e-9, 720e-9, end=750e-9)
     with pytest.raises(ValueError):
         measure_wake(time, diff, ready, ok, 50e-9, 0.9, PERIOD)
+
+
+def change_record(tau, drop_at, back_at, switch_at, peak=0.03, final=0.001, step_at=1.2e-6,
+                  end=2.8e-6, grid=0.5e-9):
+    time = np.arange(0.0, end, grid)
+    diff = np.where(time < switch_at, final, final + peak * np.exp(-(time - switch_at) / tau))
+    ready = np.where((time > drop_at) & (time < back_at), 0.0, 1.8)
+    return time, diff, ready, step_at
+
+
+def test_change_reports_ready_back():
+    time, diff, ready, step = change_record(16e-9, 1.26e-6, 1.70e-6, 1.28e-6)
+    result = measure_change(time, diff, ready, step, 0.9, PERIOD)
+    assert result.change_s == pytest.approx(500e-9, abs=1e-9)
+    assert result.ready_s == pytest.approx(500e-9, abs=1e-9)
+    assert result.peak_v == pytest.approx(0.001 + 0.03 * 16 / 20 * (1 - np.exp(-20 / 16)), rel=0.02)
+    assert result.unsettled_while_ready == 0
+
+
+def test_change_with_slow_loop_reports_settling():
+    time, diff, ready, step = change_record(200e-9, 1.26e-6, 1.70e-6, 1.28e-6)
+    result = measure_change(time, diff, ready, step, 0.9, PERIOD)
+    assert result.settled_s > 500e-9
+    assert result.change_s == pytest.approx(result.settled_s)
+    assert result.unsettled_while_ready == 1
+
+
+def test_change_that_moves_the_levels_before_ready_falls_is_unsettled():
+    # the output moves at 1.21 us while ready is still high until 1.26 us
+    time, diff, ready, step = change_record(16e-9, 1.26e-6, 1.70e-6, 1.21e-6)
+    result = measure_change(time, diff, ready, step, 0.9, PERIOD)
+    assert result.unsettled_while_ready == 1
+
+
+def test_change_with_a_negative_error_keeps_its_sign():
+    time, diff, ready, step = change_record(16e-9, 1.26e-6, 1.70e-6, 1.28e-6, peak=-0.03)
+    result = measure_change(time, diff, ready, step, 0.9, PERIOD)
+    assert result.peak_v == pytest.approx(0.001 - 0.03 * 16 / 20 * (1 - np.exp(-20 / 16)), rel=0.02)
+    assert result.change_s == pytest.approx(500e-9, abs=1e-9)
+
+
+def test_change_without_a_ready_drop_fails():
+    time, diff, _, step = change_record(16e-9, 1.26e-6, 1.70e-6, 1.28e-6)
+    with pytest.raises(ValueError, match="never falls"):
+        measure_change(time, diff, np.full_like(time, 1.8), step, 0.9, PERIOD)
+
+
+def test_change_in_a_truncated_record_fails():
+    time, diff, ready, step = change_record(16e-9, 1.26e-6, 1.70e-6, 1.28e-6, end=1.65e-6)
+    with pytest.raises(ValueError, match="never rises"):
+        measure_change(time, diff, ready, step, 0.9, PERIOD)

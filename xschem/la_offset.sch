@@ -16,6 +16,7 @@ C {devices/opin.sym} -300 320 0 0 {name=p9 lab=fbp}
 C {devices/opin.sym} -300 360 0 0 {name=p10 lab=fbn}
 C {devices/ipin.sym} -300 400 0 0 {name=p11 lab=vbt}
 C {devices/ipin.sym} -300 440 0 0 {name=p12 lab=fast}
+C {devices/ipin.sym} -300 480 0 0 {name=p13 lab=rate_q}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=fast}
@@ -27,13 +28,13 @@ C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=fastb}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=fast}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 520 0 0 0 {name=RAP W=0.35 L="'(167000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 0 0 0 {name=RAP W=0.35 L="'(42000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l9 sig_type=std_logic lab=senp}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l10 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {kept in fast settle} 560 40 0 0 0.2 0.2 {}
+T {kept in fast settle, 60 times the normal corner for code 0 in the low range} 560 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 780 0 0 0 {name=RBP W=0.35 L="'(2400000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 780 -30 0 0 {name=l12 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 780 -30 0 0 {name=l12 sig_type=std_logic lab=wp}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l13 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=vss}
 T {corner under 1 MHz at ff_cold} 820 40 0 0 0.2 0.2 {}
@@ -43,17 +44,26 @@ C {devices/lab_pin.sym} 1020 0 0 0 {name=l16 sig_type=std_logic lab=fastb}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l17 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l18 sig_type=std_logic lab=vdd}
 T {pfet passes at vdd - 0.5 V} 1080 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CF model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -30 0 0 {name=l19 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 1300 30 0 0 {name=l20 sig_type=std_logic lab=fn}
-T {2.6 pF across, no common-mode lag} 1340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=RAN W=0.35 L="'(167000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CF1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -30 0 0 {name=l182 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 1300 30 0 0 {name=l183 sig_type=std_logic lab=fn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CF2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -30 0 0 {name=l184 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l185 sig_type=std_logic lab=fp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 0 0 0 {name=CF3 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -30 0 0 {name=l186 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 1700 30 0 0 {name=l187 sig_type=std_logic lab=fp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=CF4 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -30 0 0 {name=l188 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 1900 30 0 0 {name=l189 sig_type=std_logic lab=fn}
+T {2.6 pF across in four units, bottom plates alternating so that each side sees the same plate parasitic} 1340 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=RAN W=0.35 L="'(42000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l23 sig_type=std_logic lab=senn}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l24 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {kept in fast settle} 40 300 0 0 0.2 0.2 {}
+T {kept in fast settle, 60 times the normal corner for code 0 in the low range} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 260 260 0 0 {name=RBN W=0.35 L="'(2400000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 260 230 0 0 {name=l26 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 260 230 0 0 {name=l26 sig_type=std_logic lab=wn}
 C {devices/lab_pin.sym} 260 290 0 0 {name=l27 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 240 260 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {corner under 1 MHz at ff_cold} 300 300 0 0 0.2 0.2 {}
@@ -119,3 +129,24 @@ T {route from swing stage} 560 820 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 780 780 0 0 {name=C4 gnd=vss value=5f m=1}
 C {devices/lab_pin.sym} 780 770 0 0 {name=l70 sig_type=std_logic lab=senn}
 T {route from swing stage} 820 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=RA2P W=0.35 L="'(125000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1070 0 0 {name=l700 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 0 1130 0 0 {name=l701 sig_type=std_logic lab=wp}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l702 sig_type=std_logic lab=vss}
+T {shorted in fast settle} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 1100 0 0 {name=RA2N W=0.35 L="'(125000 - 345.8/(0.35 + 0.156))*0.35/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 260 1070 0 0 {name=l704 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 260 1130 0 0 {name=l705 sig_type=std_logic lab=wn}
+C {devices/lab_pin.sym} 240 1100 0 0 {name=l706 sig_type=std_logic lab=vss}
+T {shorted in fast settle} 300 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1100 0 0 {name=RSH W=0.69 L="'(3000 - 345.8/(0.69 + 0.156))*0.69/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 1070 0 0 {name=l710 sig_type=std_logic lab=lpp}
+C {devices/lab_pin.sym} 520 1130 0 0 {name=l711 sig_type=std_logic lab=sh}
+C {devices/lab_pin.sym} 500 1100 0 0 {name=l712 sig_type=std_logic lab=vss}
+T {low range: gain after the filter a seventh, corner under 0.5 MHz at code 7 and ff_cold} 560 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1100 0 0 {name=MSH W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1070 0 0 {name=l713 sig_type=std_logic lab=sh}
+C {devices/lab_pin.sym} 760 1100 0 0 {name=l714 sig_type=std_logic lab=rate_q}
+C {devices/lab_pin.sym} 800 1130 0 0 {name=l715 sig_type=std_logic lab=lpn}
+C {devices/lab_pin.sym} 800 1100 0 0 {name=l716 sig_type=std_logic lab=vdd}
+T {on in the low range, under a tenth of the shunt} 820 1140 0 0 0.2 0.2 {}

@@ -44,5 +44,8 @@ T {vbt} -75 194 0 0 0.2 0.2 {}
 B 5 -102.5 217.5 -97.5 222.5 {name=fast dir=in}
 L 4 -100 220 -80 220 {}
 T {fast} -75 214 0 0 0.2 0.2 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=rate_q dir=in}
+L 4 -100 240 -80 240 {}
+T {rate_q} -75 234 0 0 0.2 0.2 {}
 T {@symname} 0 225 0 0 0.2 0.2 {hcenter=true}
 T {@name} -80 -35 0 0 0.2 0.2 {}

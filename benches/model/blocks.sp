@@ -4,6 +4,8 @@ model blocks: ac at the chain's inner nodes, offset and noise of la_core, loop i
 .include "@root@/spice/nic_la.spice"
 .include "@root@/benches/tia_model.spice"
 
+.param rate=@rate@ trim=@trim@
+
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd - 0.4}
 vdata data 0 dc 0 ac 1

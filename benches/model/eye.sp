@@ -3,6 +3,8 @@ model eye: chain, buffer and loop from their operating point, PRBS7 from the fir
 .include "@netlist@"
 .include "@root@/spice/nic_la.spice"
 .include "@root@/benches/tia_model.spice"
+
+.param rate=@rate@ trim=@trim@
 .include "data.spice"
 
 vdd vdd 0 {vdd}
