@@ -21,7 +21,7 @@ xchain vdd vss inp inn senp senn fbp fbn vbn vbt vbir rate_q rate_b la_chain
 xbuf vdd vss senp senn outp outn vbt en rate_q la_outbuf
 cload_p outp 0 50f
 cload_n outn 0 50f
-xloop vdd vss senp senn lpp lpn gp gn fbp fbn vbt fast rate_q la_offset
+xloop vdd vss senp senn lpp lpn gp gn fbp fbn vbn fast rate_q la_offset
 xbias vdd vss en vbn vbir bias_ok hold vbt rate_q trim_q_0 trim_q_1 trim_q_2 la_bias
 .include $ROOT/benches/range.spice
 xrange vdd 0 rate_q trim_q_0 trim_q_1 trim_q_2 range_ties

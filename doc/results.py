@@ -2,10 +2,12 @@
 
 usage: python3 doc/results.py RUN_FOLDER "what made the run" README.md [doc/datasheet.md]
 
-Each table goes between the two results markers of its document. Every row of
-the configuration is listed at every corner, with the worst mismatch sample
-where a row has samples, and a row with no value says so. The datasheet's
-table adds the least margin to the limit and the circuit that made each figure.
+Each table goes between the two results markers of its document, one for the
+2.5 Gb/s range with the specification's rows and one for the 1.25 Gb/s range
+with the range switching. Every row of the configuration is listed at every
+corner, with the worst mismatch sample where a row has samples, and a row with
+no value says so. The datasheet's tables add the least margin to the limit and
+the circuit that made each figure.
 """
 
 import csv
@@ -28,6 +30,24 @@ def rows(config):
     for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
         found += rows(ROOT / include)
     return found + data.get("spec", [])
+
+
+# rows that come with the 1.25 Gb/s range and judge neither range alone
+RANGE_ROWS = {"trim_monotonic", "trim_step", "trim_span", "rate_change", "rate_change_order",
+              "power_down_clocked"}
+
+
+def low_range(spec):
+    """Rows of the 1.25 Gb/s range: every condition at rate 0, or a row of the range switching."""
+    rate = spec.get("at", {}).get("rate")
+    rates = rate if isinstance(rate, list) else [rate]
+    return spec["name"] in RANGE_ROWS or (rate is not None and all(value == 0 for value in rates))
+
+
+def split(specs):
+    high = [spec for spec in specs if not low_range(spec)]
+    low = [spec for spec in specs if low_range(spec)]
+    return [("2.5 Gb/s range", high), ("1.25 Gb/s range and range switching", low)]
 
 
 def limit(spec):
@@ -57,11 +77,11 @@ def read_values(folder):
     return values
 
 
-def table(folder):
+def table(folder, specs):
     values = read_values(folder)
     lines = ["| Row | Condition | Limit | " + " | ".join(CORNERS) + " | Met |",
              "|---|---|---|" + "---|" * (len(CORNERS) + 1)]
-    for spec in rows(CONFIG):
+    for spec in specs:
         name = spec["name"]
         conditions = sorted({key[1] for key in values if key[0] == name}) or [""]
         for condition in conditions:
@@ -102,6 +122,8 @@ SOURCES = {
     "startup": "transistors, chain extracted",
     "headroom": "transistors, chain extracted",
     "bias_trip": "transistors, la_bias schematic",
+    "trim": "transistors, chain extracted",
+    "wake_change": "transistors, chain extracted",
     "model": "model against transistors",
     "model_record": "model",
     "model_loop": "model",
@@ -118,11 +140,11 @@ def margin(spec, figure):
     return figure - spec["min"]
 
 
-def datasheet_table(folder):
+def datasheet_table(folder, specs):
     values = read_values(folder)
     lines = ["| Row | Condition | Limit | " + " | ".join(CORNERS) + " | Least margin | Circuit |",
              "|---|---|---|" + "---|" * (len(CORNERS) + 2)]
-    for spec in rows(CONFIG):
+    for spec in specs:
         name = spec["name"]
         conditions = sorted({key[1] for key in values if key[0] == name}) or [""]
         for condition in conditions:
@@ -193,12 +215,15 @@ def main():
         print(__doc__)
         return 2
     folder, source, readme = sys.argv[1:4]
+    tables = "\n\n".join("%s:\n\n%s" % (title, table(folder, specs)) for title, specs in split(rows(CONFIG)))
     body = "%s\n\n%s\n\n%s\n\nRun time of each bench in that run, from its run folders' file times:\n\n%s\n" % (
-        BEGIN, source, table(folder), times_table(folder))
+        BEGIN, source, tables, times_table(folder))
     if not write_between_markers(readme, body):
         return 1
     if len(sys.argv) == 5:
-        body = "%s\n\n%s\n\n%s\n" % (BEGIN, source, datasheet_table(folder))
+        tables = "\n\n".join("%s:\n\n%s" % (title, datasheet_table(folder, specs))
+                               for title, specs in split(rows(CONFIG)))
+        body = "%s\n\n%s\n\n%s\n" % (BEGIN, source, tables)
         if not write_between_markers(sys.argv[4], body):
             return 1
     return 0

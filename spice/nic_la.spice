@@ -4,7 +4,7 @@
 .subckt la_core vdd vss inp inn outp outn en fast bias_ok hold rate_q trim_q_0 trim_q_1 trim_q_2
 xchain vdd vss inp inn out4p out4n fbp fbn vbn vbt vbir rate_q rate_b la_chain
 xbuf vdd vss out4p out4n outp outn vbt en rate_q la_outbuf
-xoffset vdd vss out4p out4n lpp lpn lpp lpn fbp fbn vbt fast rate_q la_offset
+xoffset vdd vss out4p out4n lpp lpn lpp lpn fbp fbn vbn fast rate_q la_offset
 xbias vdd vss en vbn vbir bias_ok hold vbt rate_q trim_q_0 trim_q_1 trim_q_2 la_bias
 
 * the load switches' gates at 2.5 Gb/s

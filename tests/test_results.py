@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
 
-from results import bench_times, margin
+from results import bench_times, margin, split
 
 
 def make_run(folder, bench, name, start, end):
@@ -79,3 +79,14 @@ def test_command_bench_run(tmp_path):
     report.write_text("slack\n")
     os.utime(report, (130.0, 130.0))
     assert bench_times(tmp_path)["flow"] == (1, pytest.approx(120.0), pytest.approx(120.0))
+
+
+def test_rows_split_by_range_in_either_order():
+    high = {"name": "gain", "at": {}}
+    low = {"name": "low_gain", "at": {"rate": 0}}
+    both = {"name": "power_down_clocked", "at": {"rate": [0, 1]}}
+    mixed = {"name": "made_up", "at": {"rate": [0, 1]}}
+    for specs in ([high, low, both, mixed], [mixed, both, low, high]):
+        (_, first), (_, second) = split(specs)
+        assert [spec["name"] for spec in first] == [spec["name"] for spec in specs if spec in (high, mixed)]
+        assert [spec["name"] for spec in second] == [spec["name"] for spec in specs if spec in (low, both)]

@@ -38,9 +38,9 @@ T {fbp} 75 154 0 1 0.2 0.2 {}
 B 5 97.5 177.5 102.5 182.5 {name=fbn dir=out}
 L 4 100 180 80 180 {}
 T {fbn} 75 174 0 1 0.2 0.2 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=vbt dir=in}
+B 5 -102.5 197.5 -97.5 202.5 {name=vbn dir=in}
 L 4 -100 200 -80 200 {}
-T {vbt} -75 194 0 0 0.2 0.2 {}
+T {vbn} -75 194 0 0 0.2 0.2 {}
 B 5 -102.5 217.5 -97.5 222.5 {name=fast dir=in}
 L 4 -100 220 -80 220 {}
 T {fast} -75 214 0 0 0.2 0.2 {}

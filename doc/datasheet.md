@@ -16,9 +16,13 @@ en -> la_bias -> tails, bias_ok -> la_seq (clk) -> fast, ready
 | inp, inn | input | Data from the TIA, DC-coupled, common mode vdd - 0.4 V (vdd - 0.5 V to vdd - 0.3 V) |
 | outp, outn | output | Limited data to the CDR, 50 fF each |
 | en | input | Enable, CMOS. Low turns off every tail and bias current, resets the sequencer and pulls both outputs to vdd |
-| clk | input | 50 MHz clock for the sequencer. It may stop while en is low |
-| ready | output | High once the offset loop has settled after en rises, low while en is low |
+| clk | input | 50 MHz clock for the sequencer. It may run or stop while en is low |
+| ready | output | High once the offset loop has settled after en rises or after a range change, low while en is low |
+| rate | input | CMOS, static in use. High selects the 2.5 Gb/s range, low the 1.25 Gb/s range |
+| trim[2:0] | input | CMOS, static in use. Bias trim of the 1.25 Gb/s range, binary, code 4 nominal. Ignored in the 2.5 Gb/s range |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+rate and trim reach the analog core only through the sequencer, which synchronises them and holds registered copies that drive every range switch. While en is low the copies follow the pins, so each wake-up starts in the selected range. A change while the macro is running lowers ready, holds the offset loop in fast settle and moves the copies one clock later, and ready rises again after the normal count. The pins draw no current in power-down.
 
 ## Operating conditions
 
@@ -28,12 +32,14 @@ en -> la_bias -> tails, bias_ok -> la_seq (clk) -> fast, ready
 | Temperature | -40 to 85 C |
 | Source | TIA model, 200 ohm and 250 fF a side |
 | Load | 50 fF a side |
-| Data | 2.5 Gb/s NRZ, 40 to 300 mVppd differential |
+| Data | 2.5 Gb/s NRZ (rate high) or 1.25 Gb/s NRZ (rate low), 40 to 300 mVppd differential |
 | Clock | 50 MHz |
+
+The kit states 1.95 V as the top of the range of its 1.8 V devices, and the specification's supply reaches 1.98 V. Every 1.8 V device that sees the full supply (the power-down switches, the always-on pfets, the ready clamp and every kit cell) is therefore simulated 30 mV beyond the models' stated range at the ff_cold corner, and the ff_cold figures below are marked as such.
 
 ## Characteristics
 
-Every row of the specification and every project row is listed below at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -40 C, low). Where a row has mismatch samples, the worst sample is given. The margin is the least distance to the limit over the corners, in the row's unit, and is negative for a row that is not met. In every transistor bench the NIC chain is its layout's extracted netlist (capacitance only), while the buffer, the offset loop, the bias and the sequencer are simulated from their schematics and the kit's cell netlists. The headroom and nic rows take device figures (V_DSAT, V_th) from a schematic copy of the chain held at the extracted chain's node voltages. Noise is an estimate from .noise, because ngspice's devices are silent in transient.
+Every row of the specification and every project row is listed below at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -40 C, low, beyond the kit's stated device range, see Operating conditions). Where a row has mismatch samples, the worst sample is given. The margin is the least distance to the limit over the corners, in the row's unit, and is negative for a row that is not met. In every transistor bench the NIC chain is its layout's extracted netlist (capacitance only), while the buffer, the offset loop and the bias are simulated from their schematics and the sequencer from its routed netlist of kit cells. The headroom and nic rows take device figures (V_DSAT, V_th) from a schematic copy of the chain held at the extracted chain's node voltages. Noise is an estimate from .noise, because ngspice's devices are silent in transient.
 
 <!-- results: written by doc/results.py -->
 
