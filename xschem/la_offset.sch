@@ -139,11 +139,11 @@ C {devices/lab_pin.sym} 260 1070 0 0 {name=l704 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 260 1130 0 0 {name=l705 sig_type=std_logic lab=wn}
 C {devices/lab_pin.sym} 240 1100 0 0 {name=l706 sig_type=std_logic lab=vss}
 T {shorted in fast settle} 300 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 1100 0 0 {name=RSH W=1.41 L="'(600 - 345.8/(1.41 + 0.156))*1.41/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 1100 0 0 {name=RSH W=1.41 L="'(450 - 345.8/(1.41 + 0.156))*1.41/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 1070 0 0 {name=l710 sig_type=std_logic lab=lpp}
 C {devices/lab_pin.sym} 520 1130 0 0 {name=l711 sig_type=std_logic lab=sh}
 C {devices/lab_pin.sym} 500 1100 0 0 {name=l712 sig_type=std_logic lab=vss}
-T {low range: gain after the filter a twentieth, corner under 0.5 MHz at code 7 and ff_cold} 560 1140 0 0 0.2 0.2 {}
+T {low range: gain after the filter cut to 0.04, corner under 0.5 MHz at code 7 and ff_cold} 560 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 1100 0 0 {name=MSH W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1070 0 0 {name=l713 sig_type=std_logic lab=sh}
 C {devices/lab_pin.sym} 760 1100 0 0 {name=l714 sig_type=std_logic lab=rate_q}
