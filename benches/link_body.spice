@@ -18,7 +18,8 @@ xokload xdut.bias_ok 0 0 vdd vdd okb sky130_fd_sc_hd__inv_1
 * PRBS7 at the selected range's bit time
 .include $ROOT/build/benches/prbs7.spice
 .include $ROOT/build/benches/prbs7_low.spice
-bdata data_sent 0 v = {rate} * v(data) + {1 - rate} * v(data_low)
+edata data_sent data_mid data 0 {rate}
+edata_low data_mid 0 data_low 0 {1 - rate}
 
 * step control: the charge of this capacitor limits the time step to about a
 * fortieth of a bit from the first bit on, so the wake-up before it runs with

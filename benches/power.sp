@@ -9,7 +9,8 @@ power: nic_la supply power with data, then power-down with the clock stopped and
 
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd-0.4}
-bdata data_sent 0 v = {rate} * v(data) + {1 - rate} * v(data_low)
+edata data_sent data_mid data 0 {rate}
+edata_low data_mid 0 data_low 0 {1 - rate}
 xtia inp inn data_sent 0 cm tia_model gain=0.3
 ven ens 0 pwl(0 0 50n 0 50.5n {vdd} 1.3u {vdd} 1.3005u 0)
 ren ens en 50

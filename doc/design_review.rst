@@ -423,3 +423,123 @@ and one copy of it was simulated with the drawn rails' resistance added.
        much gate on vp that the bias settles late.
      - Project row bias_trip_margin at every corner with twenty samples,
        and ``make bias-trip-tail`` (400 samples).
+
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off design was read again, netlists, routed sequencer and the CI
+run's waveforms included, with five short decks at tt and ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SM-1
+     - With en low and the clock left running the registers' clock stages
+       drew 4.25 uA at tt against 0.0075 uA with the clock stopped, over the
+       2 uA of power-down, and the routed clock tree adds about 10 uA more.
+     - serious
+     - la_seq gates its own clock with en through the kit's clock-gate cell,
+       so that no register or tree buffer switches while en is low.
+     - Project row power_down_clocked at tt in both ranges.
+   * - SM-2
+     - The benches simulated the synthesised netlist of 23 cells, while the
+       routed block holds 34 with its clock tree and buffers, and nothing tied
+       the two.
+     - moderate
+     - The stock flow runs at build time, and the benches simulate its
+       routed netlist, taps, fillers and tree included, with the kit's cells.
+       The flow bench reports on that same run.
+     - Every whole-circuit bench (link, wake, wake_change, power, startup),
+       and the flow rows.
+   * - SM-3
+     - The kit gives 1.95 V as the top of its 1.8 V devices' range and the
+       specification's supply reaches 1.98 V, so every device that sees the
+       full supply is simulated 30 mV beyond the models at ff_cold.
+     - minor
+     - The datasheet's operating conditions say so, and the ff_cold
+       figures are marked.
+     - The datasheet.
+   * - SM-4
+     - The offset filter's 36 by 36 um MIM is larger than the kit's
+       generator draws, and one plate puts its whole parasitic on one node.
+     - moderate
+     - Four 18 um units in a common-centroid group with their bottom plates
+       alternating between the two filter nodes.
+     - The loop, wake and offset rows; the block's LVS once it is drawn.
+
+
+Review of the low-rate range
+----------------------------
+
+The plan of the 1.25 Gb/s range was read with the specification and the
+existing design, and its cases were worked by hand from the design's files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - The bias_ok detector compares vbn units with core units. Trimming vbn
+       to half would leave bias_ok low, so the sequencer would stay in reset
+       and a rate step with en high would drop the macro into reset.
+     - serious
+     - A new line, vbt, takes the trim from binary-weighted copies of the
+       core's mirror. vbn keeps its full current in both ranges and feeds
+       the detector and the NIC tails.
+     - Project rows low_wake at trim 0, 4 and 7 and rate_change, and the
+       startup bench's trip fraction at rate 0.
+   * - LR-2
+     - With the switches on the pins, a rate step raises the input stage's
+       gain while the correction voltage holds, so 1.46 mV of input offset
+       returns and the output limits while ready is still high for 40 to
+       60 ns.
+     - serious
+     - The sequencer's registered copies drive every switch. A change
+       lowers ready and raises fast on one edge and moves the copies on the
+       next.
+     - Project rows rate_change and rate_change_order (rate down, rate up
+       and trim 3 to 4, with ready high), and the sequencer bench's change
+       cases.
+   * - LR-3
+     - A load switch sized for 2% of its segment has 67 to 100 fF of off
+       capacitance, which with the switched segment makes a pole at 0.94 to
+       1.45 GHz and leaves the low range at 0.4 to 0.6 GHz.
+     - serious
+     - Each switch is sized for a pole of its off capacitance with the
+       switched segment at or above 4 GHz after extraction, and the
+       switched segment is shortened by its on-resistance.
+     - Project rows low_bandwidth and la_chain's chain_bandwidth_low on the
+       drawn chain, and the 2.5 Gb/s bandwidth rows with the switches in
+       place.
+   * - LR-4
+     - The plan's power sum was 7.02 mW, over the 7 mW row, and a code 4
+       at 0.53 gave 7.15 to 7.3 mW.
+     - serious
+     - The buffer's sinks move to vbt with half of each switched off, so
+       the buffer carries f/2.
+     - Project row low_power_active.
+   * - LR-5
+     - The NIC's return ratio scales as 2 sqrt(f), 0.95 to 1.0 at code 7.
+       The offset loop's gain spans about 12 to 1 over codes and corners, so
+       an RC set at code 4 gives 1.2 MHz at code 7, and one set at code 7
+       leaves 27% of the error at code 0 and ss_cold after 16 clocks.
+     - moderate
+     - The NIC tails stay on vbn at the rate's fixed half. The offset
+       loop's tails stay on vbn, a switched shunt cuts the gain after its
+       filter in the low range for the corner at code 7 and ff_cold, and
+       fast settle there keeps half the resistance it keeps at 2.5 Gb/s.
+     - Project rows low_nic_loop_gain, low_nic_latch and low_loop_margin
+       at trim 0 and 7, and low_wake and low_loop_corner at trim 0, 4
+       and 7.
