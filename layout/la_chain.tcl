@@ -46,7 +46,7 @@ proc segment_width {width} {
 
 # load switch width and the switched segment's value, as in the stage schematics
 proc switch_width {k r1} {
-    expr {19900.0 * $k / $r1 - 7.5}
+    expr {max(20000.0 * $k / $r1 - 14, 11250.0 * $k / $r1)}
 }
 
 proc switched_value {k r1} {
@@ -181,12 +181,12 @@ proc column_rows {column} {
     # load switches above the vdd rail, one each side of the two switched risers
     set load [dict get $rows load]
     set unit [mos_unit [dict create kind pfet_01v8 l 0.15 w [switch_width $k $r1] \
-        nf $load_switch_fingers per 1 body {h} gates {rate_b}] 1]
+        nf $load_switch_fingers per 1 bare 1 pitch 0.75 body {h v} gates {rate_b}] 1]
     set switch_span [expr {2 * [dict get $unit half_x]}]
     set riser_n [load_unit_x $load 3]
     set riser_p [load_unit_x $load 4]
     dict set rows lsw [dict create kind pfet_01v8 l 0.15 w [switch_width $k $r1] \
-        nf $load_switch_fingers per 1 units {N P} \
+        nf $load_switch_fingers per 1 bare 1 pitch 0.75 units {N P} \
         N [list $headn rate_b vdd] P [list $headp rate_b vdd] \
         at [dict create N [expr {$riser_n - $sw / 2 - 0.55 - $switch_span}] P [expr {$riser_p + $sw / 2 + 0.55}]] \
         body {*_head? vdd} gates {rate_b} risers [list $headn $riser_n $headp $riser_p]]
@@ -237,7 +237,8 @@ proc mos_unit {row top {kind {}}} {
     # fewer, wider fingers where the body would not hold its straps
     set per [dict get $row per]
     set nf_unit [expr {max([dict get $row nf] / $per, 1)}]
-    set least [expr {0.47 * [llength [dict get $row body]] + 0.1}]
+    set pitch [expr {[dict exists $row pitch] ? [dict get $row pitch] : 0.47}]
+    set least [expr {$pitch * [llength [dict get $row body]] + 0.1}]
     while {$nf_unit > 1 && [dict get $row w] / ($per * $nf_unit) < $least} {
         set nf_unit [expr {$nf_unit / 2}]
     }
@@ -262,8 +263,11 @@ proc mos_unit {row top {kind {}}} {
         set pad 0.22
         set below [expr {$below > 0.4 ? $below + 0.06 : 0.18}]
     }
+    # bare devices keep only local interconnect on their stripes, with metal1
+    # where a strap takes them, to spare the lateral coupling of full stripes
+    set cover [expr {[dict exists $row bare] ? 0 : 100}]
     lassign [device sky130_fd_pr__$kind w $wf l $l nf $nf_unit \
-        guard 0 topc $top botc [expr {!$top}] full_metal 1] cell half_x half_y
+        guard 0 topc $top botc [expr {!$top}] full_metal 1 viasrc $cover viadrn $cover] cell half_x half_y
     return [dict create cell $cell half_x $half_x half_y $half_y nf $nf_unit wf $wf l $l \
         below $below above $above device $kind inset $inset pad $pad]
 }
@@ -320,6 +324,7 @@ proc nres_layout {row} {
 set track_pitch 0.9
 set rail_width 2.8
 set strap_width 2.0
+set vss_strap_width 2.6
 set row_order {nres nsw ncap ntail tail cross pair load}
 set columns {}
 for {set column 0} {$column < [llength $stages]} {incr column} {
@@ -572,7 +577,12 @@ proc draw_mos_row {column name row} {
                 }
                 set sy [expr {$bottom + $wf * ($index + 0.5) / $n}]
                 set sx [lindex $stripes $i]
-                via1 $sx $sy [expr {[current_net $net $name] ? 0.29 : 0.13}]
+                set half [expr {[current_net $net $name] ? 0.29 : 0.13}]
+                if {[dict exists $row bare]} {
+                    rect metal1 [expr {$sx - 0.145}] [expr {$sy - $half - 0.03}] [expr {$sx + 0.145}] [expr {$sy + $half + 0.03}]
+                    rect mcon [expr {$sx - 0.085}] [expr {$sy - $half}] [expr {$sx + 0.085}] [expr {$sy + $half}]
+                }
+                via1 $sx $sy $half
                 strap_point $column $name $net $sy $sx
             }
             set finger [expr {([lindex $stripes end-1] + [lindex $stripes end]) / 2}]
@@ -838,17 +848,17 @@ set vss_strap_top [expr {$row_y(cross) + 0.95}]
 set vdd_strap_bottom [expr {$row_y(load) + 1.5 + 2.4}]
 for {set column 0} {$column <= $last} {incr column} {
     lassign [lindex $column_body $column] left right
-    set vss_x [expr {($left + $right) / 2 - 0.5 - $strap_width}]
+    set vss_x [expr {($left + $right) / 2 - 0.5 - $vss_strap_width}]
     set vdd_x [expr {($left + $right) / 2 + 0.5}]
-    rect metal4 $vss_x $bottom_rail_y [expr {$vss_x + $strap_width}] $vss_strap_top
+    rect metal4 $vss_x $bottom_rail_y [expr {$vss_x + $vss_strap_width}] $vss_strap_top
     rect metal4 $vdd_x $vdd_strap_bottom [expr {$vdd_x + $strap_width}] $vdd_rail_top
     foreach name $strap_rows {
         set y0 $row_y($name)
         set low [expr {$name in $current_rows ? 0 : 0.3}]
-        if {$low} {tap_rail $vss_x [expr {$vss_x + $strap_width}] $y0 $low}
-        rect metal3 $vss_x [expr {$y0 + $low - 0.05}] [expr {$vss_x + $strap_width}] [expr {$y0 + 0.95}]
-        rect via2 [expr {$vss_x + 0.1}] [expr {$y0 + $low + 0.05}] [expr {$vss_x + $strap_width - 0.1}] [expr {$y0 + 0.85}]
-        rect via3 [expr {$vss_x + 0.1}] [expr {$y0 + $low}] [expr {$vss_x + $strap_width - 0.1}] [expr {$y0 + 0.9}]
+        if {$low} {tap_rail $vss_x [expr {$vss_x + $vss_strap_width}] $y0 $low}
+        rect metal3 $vss_x [expr {$y0 + $low - 0.05}] [expr {$vss_x + $vss_strap_width}] [expr {$y0 + 0.95}]
+        rect via2 [expr {$vss_x + 0.1}] [expr {$y0 + $low + 0.05}] [expr {$vss_x + $vss_strap_width - 0.1}] [expr {$y0 + 0.85}]
+        rect via3 [expr {$vss_x + 0.1}] [expr {$y0 + $low}] [expr {$vss_x + $vss_strap_width - 0.1}] [expr {$y0 + 0.9}]
     }
 }
 
@@ -889,8 +899,8 @@ foreach name $current_rows {
 for {set column 0} {$column <= $last} {incr column} {
     lassign [lindex $column_body $column] left right
     set middle [expr {($left + $right) / 2}]
-    rail vss_strap_$column [expr {$middle - 0.5 - $strap_width}] $bottom_rail_top \
-        [expr {$vss_strap_top - $bottom_rail_top}] [list metal4 $strap_width]
+    rail vss_strap_$column [expr {$middle - 0.5 - $vss_strap_width}] $bottom_rail_top \
+        [expr {$vss_strap_top - $bottom_rail_top}] [list metal4 $vss_strap_width]
     rail vdd_strap_$column [expr {$middle + 0.5}] $vdd_strap_bottom \
         [expr {$vdd_rail_y - $vdd_strap_bottom}] [list metal4 $strap_width]
     set row [dict get [lindex $columns $column] load]
@@ -931,6 +941,14 @@ foreach key [array names straps [list * tail vbir *]] {
 }
 pin rate_q metal2 0.4 $nres_gate_y
 pin rate_b metal2 0.4 $lsw_gate_y
+
+# the switched segments' heads, where the off switch's capacitance sits
+for {set column 0} {$column <= $last} {incr column} {
+    lassign [lindex $column_x $column] x0
+    foreach {net riser} [dict get [lindex $columns $column] lsw risers] {
+        pin $net metal2 [expr {$x0 + $riser}] [switch_strap_y $column]
+    }
+}
 
 set index 0
 foreach port $ports {
