@@ -50,7 +50,7 @@ proc switch_width {k r1} {
 }
 
 proc switched_value {k r1} {
-    expr {2.0 * $r1 / $k - 3750.0 / ([switch_width $k $r1] - 1.5)}
+    expr {2.0 * $r1 / $k - 3500.0 / [switch_width $k $r1]}
 }
 
 proc grid {value {step 0.005}} {

@@ -40,16 +40,16 @@ C {devices/lab_pin.sym} -20 220 0 0 {name=l23 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {tail 24 units} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R3 W=1.41 L="'(609.9 - 345.8/(1.41 + 0.156))*1.41/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R3 W=1.41 L="'(618.9 - 345.8/(1.41 + 0.156))*1.41/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l26 sig_type=std_logic lab=headp}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l27 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {second outp segment, 700 ohm less the switch's 90 ohm at tt} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 440 0 0 {name=R4 W=1.41 L="'(609.9 - 345.8/(1.41 + 0.156))*1.41/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+T {second outp segment, 700 ohm less the switch's 81 ohm at tt} 40 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 440 0 0 {name=R4 W=1.41 L="'(618.9 - 345.8/(1.41 + 0.156))*1.41/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 410 0 0 {name=l29 sig_type=std_logic lab=headn}
 C {devices/lab_pin.sym} 260 470 0 0 {name=l30 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 240 440 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {second outn segment, 700 ohm less the switch's 90 ohm at tt} 300 480 0 0 0.2 0.2 {}
+T {second outn segment, 700 ohm less the switch's 81 ohm at tt} 300 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M4 W="'43.14'" L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l33 sig_type=std_logic lab=rate_b}

@@ -40,12 +40,12 @@ C {devices/lab_pin.sym} -20 220 0 0 {name=l23 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {tail 24 units by k} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R3 W="'max((rw - 0.03)/2, min(rw, 0.69))'" L="'(2*r1/k - 3750/(max(20000*k/r1 - 14, 11250*k/r1) - 1.5) - 345.8/(max((rw - 0.03)/2, min(rw, 0.69)) + 0.156))*max((rw - 0.03)/2, min(rw, 0.69))/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R3 W="'max((rw - 0.03)/2, min(rw, 0.69))'" L="'(2*r1/k - 3500/max(20000*k/r1 - 14, 11250*k/r1) - 345.8/(max((rw - 0.03)/2, min(rw, 0.69)) + 0.156))*max((rw - 0.03)/2, min(rw, 0.69))/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l26 sig_type=std_logic lab=headp}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l27 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {second outp segment, less the switch's on-resistance at tt} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 440 0 0 {name=R4 W="'max((rw - 0.03)/2, min(rw, 0.69))'" L="'(2*r1/k - 3750/(max(20000*k/r1 - 14, 11250*k/r1) - 1.5) - 345.8/(max((rw - 0.03)/2, min(rw, 0.69)) + 0.156))*max((rw - 0.03)/2, min(rw, 0.69))/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 260 440 0 0 {name=R4 W="'max((rw - 0.03)/2, min(rw, 0.69))'" L="'(2*r1/k - 3500/max(20000*k/r1 - 14, 11250*k/r1) - 345.8/(max((rw - 0.03)/2, min(rw, 0.69)) + 0.156))*max((rw - 0.03)/2, min(rw, 0.69))/325 - 0.247'" model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 410 0 0 {name=l29 sig_type=std_logic lab=headn}
 C {devices/lab_pin.sym} 260 470 0 0 {name=l30 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 240 440 0 0 {name=l31 sig_type=std_logic lab=vss}
