@@ -148,8 +148,9 @@ bias-trip-tail: all
 	status=0; signoff sim signoff/nic_la.toml bias_trip --corner ss_hot,ss_cold --samples 200 \
 	    --out $(BUILD)/bias_trip_tail > $(BUILD)/bias_trip_tail.log 2>&1 || status=$$?; \
 	tail -n 6 $(BUILD)/bias_trip_tail.log; exit $$status
-# wire resistance of the drawn chain, outside CI: the chain alone at ss_hot
-# extracted with resistance and capacitance beside capacitance only
+# wire resistance of the drawn chain, outside CI: the chain alone at ss_hot in
+# the 2.5 Gb/s range extracted with resistance and capacitance beside
+# capacitance only
 DROP := $(BUILD)/layout/drop
 
 .PHONY: layout-drop
@@ -158,11 +159,11 @@ layout-drop: all
 	mkdir -p $(DROP)
 	sed 's/^parasitics = "c"$$/parasitics = "rc"/' signoff/la_chain.toml > $(DROP)/la_chain_rc.toml
 	grep -q '^parasitics = "rc"$$' $(DROP)/la_chain_rc.toml
-	signoff sim signoff/la_chain.toml chain_ac --corner ss_hot --out $(DROP)/c > $(DROP)/c.log
-	signoff sim $(DROP)/la_chain_rc.toml chain_ac --corner ss_hot --out $(DROP)/rc > $(DROP)/rc.log
+	signoff sim signoff/la_chain.toml chain_ac --corner ss_hot --at rate=1 --out $(DROP)/c > $(DROP)/c.log
+	signoff sim $(DROP)/la_chain_rc.toml chain_ac --corner ss_hot --at rate=1 --out $(DROP)/rc > $(DROP)/rc.log
 	@printf '%-28s %8s %8s\n' "ss_hot, chain alone" gain_db bw_ghz
 	@for run in c rc; do \
-	  line=$$(grep '^chain_ac ss_hot: gain_db=' $(DROP)/$$run.log) || { cat $(DROP)/$$run.log; exit 1; }; \
+	  line=$$(grep '^chain_ac ss_hot[^:]*: gain_db=' $(DROP)/$$run.log) || { cat $(DROP)/$$run.log; exit 1; }; \
 	  gain=$$(echo "$$line" | sed -n 's/.*gain_db=\([^,]*\).*/\1/p'); \
 	  bw=$$(echo "$$line" | sed -n 's/.*bw_ghz=\([^,]*\).*/\1/p'); \
 	  test -n "$$gain" && test -n "$$bw" || { echo "no figures in $(DROP)/$$run.log"; exit 1; }; \

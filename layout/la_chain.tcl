@@ -21,7 +21,7 @@ set nres_width 0.35
 set nres_fixed 3500
 set nres_split 1487
 
-# load switches: twelve fingers, sized by the law of the stage schematics
+# load switch fingers, halved where a finger cannot hold both straps
 set load_switch_fingers 12
 
 set out_dir build/layout
@@ -501,7 +501,7 @@ foreach name $row_order {
     if {$name in $current_rows} {tap_rail 0 $chain_right $row_y($name) 0}
 }
 
-# the load switches' n-tap, joined to the rail above it, with gaps where the
+# the load switches' n-tap, joined to the rail over it, with gaps where the
 # switched segments' risers pass up to their switches
 set riser_gaps {}
 for {set column 0} {$column <= $last} {incr column} {
