@@ -52,20 +52,22 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 clean:
 	rm -rf $(BUILD)
 
-# sequencer: SystemVerilog to kit cells, then to the cells' transistors
-SEQ_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# sequencer: the stock OpenROAD flow at build time, then the routed netlist,
+# taps and fillers included, as the kit's cells' transistors
+FLOW_RUN := $(BUILD)/flow
+SEQ_PORTS := clk en bias_ok rate trim_0 trim_1 trim_2 fast ready rate_q trim_q_0 trim_q_1 trim_q_2
 
-.PHONY: seq
+.PHONY: seq flow
 all: seq
 seq: $(BUILD)/seq/la_seq.spice
+flow: $(FLOW_RUN)/run.json
 
-$(BUILD)/seq/la_seq.json: rtl/la_seq.sv flow/la_seq.ys
-	@mkdir -p $(BUILD)/seq
-	ln -sf $(SEQ_LIBERTY) $(BUILD)/seq/
-	yosys -q -l $(BUILD)/seq/la_seq.log -s flow/la_seq.ys
+$(FLOW_RUN)/run.json: rtl/la_seq.sv flow/orfs/config.mk flow/orfs/constraint.sdc flow/run_flow.py
+	python3 flow/run_flow.py $(FLOW_RUN)
 
-$(BUILD)/seq/la_seq.spice: $(BUILD)/seq/la_seq.json flow/spice_netlist.py
-	python3 flow/spice_netlist.py $< $@
+$(BUILD)/seq/la_seq.spice: $(FLOW_RUN)/run.json flow/spice_netlist.py
+	@mkdir -p $(@D)
+	python3 flow/spice_netlist.py --ports "$(SEQ_PORTS)" $(FLOW_RUN)/la_seq.v $@
 
 # crossings outside CI: one run folder per crossing, the crossings side by
 # side, mismatch only where the offset row asks for it
@@ -131,11 +133,6 @@ RUN_NAME ?= sign-off run in $(RUN)
 .PHONY: datasheet-plots
 datasheet-plots:
 	python3 doc/plots.py $(RUN) doc/plots "$(RUN_NAME)"
-
-# stock OpenROAD flow on the sequencer
-.PHONY: flow
-flow:
-	python3 flow/flow_bench.py $(BUILD)/flow
 
 # the bias_ok trip over 200 mismatch samples at ss_hot and ss_cold, outside CI;
 # a sample in which bias_ok never rises shows as a run whose trip measure found nothing

@@ -2,16 +2,20 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
+from run_flow import RUN, StaleRun, check_current, results
+
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "flow" / "orfs" / "config.mk"
 SDC = ROOT / "flow" / "orfs" / "constraint.sdc"
-RUN = "sky130hd/la_seq/base"
+
+# the build-time run that the transistor benches simulate
+FLOW_RUN = ROOT / "build" / "flow"
+
+# every clock buffer hangs below the gate, so with en low nothing switches
+CLOCK_GATE_PIN = "clock_gate/CLK"
 
 # Each corner is timed at both ends of the temperature range. At 1.60 V the
 # slow cells are slower cold, and at 1.95 V the fast registers are quickest
@@ -26,7 +30,7 @@ ROUTE_METRICS = ["detailedroute__route__drc_errors", "detailedroute__antenna__vi
 FINISH_METRICS = ["finish__timing__drv__max_slew", "finish__timing__drv__max_cap",
                   "finish__timing__drv__max_fanout"]
 
-# The inputs en and bias_ok have no input delay on purpose, so that one check
+# The inputs en, bias_ok, rate and trim have no input delay on purpose, so that one check
 # of check_setup is left out. The violation counts crash OpenSTA unless
 # report_check_types has run first.
 SESSION = """read_liberty {liberty}
@@ -43,6 +47,9 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "max slew violation count [sta::max_slew_violation_count]"
 puts "max fanout violation count [sta::max_fanout_violation_count]"
 puts "max cap violation count [sta::max_capacitance_violation_count]"
+foreach pin [get_pins -of_objects [get_nets clk]] {{
+    puts "clock port load [get_full_name $pin]"
+}}
 """
 
 NUMBER = r"-?\d+(?:\.\d+)?"
@@ -65,12 +72,21 @@ def read_session(text):
         raise ReportError("check_setup output not found")
     if check.group(1).strip():
         raise ReportError("check_setup: " + check.group(1).strip().splitlines()[0])
+    loads = re.findall(r"^clock port load (\S+)$", text, re.M)
+    if not loads:
+        raise ReportError("no load found on the clock port")
     return {
         "setup": float(only_match(rf"worst slack max ({NUMBER})", text, "setup slack")),
         "hold": float(only_match(rf"worst slack min ({NUMBER})", text, "hold slack")),
         "electrical": sum(int(only_match(rf"max {kind} violation count (\d+)", text, kind))
                           for kind in ("slew", "fanout", "cap")),
+        "clock_loads": loads,
     }
+
+
+def cells_above_gate(loads):
+    """Clock port loads other than the gate, and one more if the gate is not among them."""
+    return sum(pin != CLOCK_GATE_PIN for pin in loads) + (CLOCK_GATE_PIN not in loads)
 
 
 def worst_slack(sessions):
@@ -102,29 +118,13 @@ def fail(message, log=None):
     sys.exit(1)
 
 
-def run_flow(work):
-    home = work / "orfs"
-    shutil.rmtree(home, ignore_errors=True)
-    home.mkdir(parents=True)
-    log = work / "flow.log"
-    command = ["make", "-j1", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={home.resolve()}", "NUM_CORES=1"]
-    start = time.monotonic()
-    with open(log, "w") as stream:
-        status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        fail(f"flow exited with {status}", log)
-    print(f"flow run took {time.monotonic() - start:.0f} s")
-    return home
-
-
-def time_corner(home, work, liberty):
-    results = home / "results" / RUN
+def time_corner(work, liberty):
+    routed = results(FLOW_RUN)
     script = work / f"sta_{Path(liberty).stem}.tcl"
     log = script.with_suffix(".log")
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-    script.write_text(SESSION.format(liberty=kit / liberty, odb=results / "6_final.odb", sdc=SDC,
-                                     spef=results / "6_final.spef"))
+    script.write_text(SESSION.format(liberty=kit / liberty, odb=routed / "6_final.odb", sdc=SDC,
+                                     spef=routed / "6_final.spef"))
     with open(log, "w") as stream:
         status = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
                                  str(script)], stdout=stream, stderr=subprocess.STDOUT).returncode
@@ -137,35 +137,42 @@ def main():
     work = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
     if not str(work) or str(work) == ".":
         fail("give a run folder or set SIGNOFF_DIR")
-    for name in ("FLOW_HOME", "PDK_ROOT"):
-        if not os.environ.get(name):
-            fail(f"{name} is not set")
+    if not os.environ.get("PDK_ROOT"):
+        fail("PDK_ROOT is not set")
     work.mkdir(parents=True, exist_ok=True)
 
-    home = run_flow(work)
-
     try:
-        route = read_metrics((home / "logs" / RUN / "5_2_route.json").read_text(), ROUTE_METRICS)
-        finish = read_metrics((home / "logs" / RUN / "6_report.json").read_text(), FINISH_METRICS)
+        record = check_current(FLOW_RUN)
+    except StaleRun as error:
+        fail(str(error))
+    print(f"flow run of {FLOW_RUN} took {record.get('seconds', '?')} s at build time")
+
+    logs = FLOW_RUN / "orfs" / "logs" / RUN
+    try:
+        route = read_metrics((logs / "5_2_route.json").read_text(), ROUTE_METRICS)
+        finish = read_metrics((logs / "6_report.json").read_text(), FINISH_METRICS)
         slack = {}
         electrical = 0
+        above_gate = 0
         for corner, files in LIBERTY.items():
             sessions = []
             for liberty in files:
-                session = time_corner(home, work, liberty)
+                session = time_corner(work, liberty)
                 print(f"{Path(liberty).stem}: setup {session['setup']} ns, hold {session['hold']} ns, "
                       f"slew, fanout and cap violations {session['electrical']}")
                 sessions.append(session)
                 electrical += session["electrical"]
+                above_gate = max(above_gate, cells_above_gate(session["clock_loads"]))
             slack[corner] = worst_slack(sessions)
     except (OSError, ReportError) as error:
         fail(str(error))
 
     print("violations: route drc {}, antenna nets {}, flow slew, cap and fanout {}, "
-          "timing sessions {}".format(*route.values(), sum(finish.values()), electrical))
+          "timing sessions {}, clock cells above the gate {}".format(
+              *route.values(), sum(finish.values()), electrical, above_gate))
     print(f"slack_slow_ns = {slack['slow']:.4f}")
     print(f"slack_fast_ns = {slack['fast']:.4f}")
-    print(f"violations = {sum(route.values()) + sum(finish.values()) + electrical}")
+    print(f"violations = {sum(route.values()) + sum(finish.values()) + electrical + above_gate}")
 
 
 if __name__ == "__main__":

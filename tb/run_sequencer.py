@@ -5,6 +5,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "flow"))
+
+from run_flow import NETLIST, StaleRun, check_current
+
+FLOW_RUN = ROOT / "build" / "flow"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd"
 LIBERTY = CELLS / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -12,18 +17,23 @@ CELL_MODELS = (CELLS / "verilog/primitives.v", CELLS / "verilog/sky130_fd_sc_hd.
 
 SEEDS = (1, 2, 3, 4)
 CYCLES = 20000
-RESET_CASES = 4
+RESET_CASES = 9
 
 # The kit's timing views give every path zero delay, so flops feeding flops
-# would race. The functional views need UNIT_DELAY, and 1 ns per gate is far
-# inside the 20 ns clock.
-GATE_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
+# would race. The functional views need UNIT_DELAY, and 1 ns per flop is far
+# inside the 20 ns clock. The RTL instantiates the clock gate and the setting
+# registers from the kit, so it runs on the same views.
+CELL_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
 
 RANDOM_FIELDS = ("seed", "cycles", "failures", "unknown", "glitches_low", "glitches_high",
-                 "spanning", "ready_cycles", "en_drops_at_ready", "bias_drops_at_ready")
+                 "spanning", "ready_cycles", "en_drops_at_ready", "bias_drops_at_ready",
+                 "rate_changes_at_ready", "trim_changes_at_ready", "changes_in_settle",
+                 "changes_en_low", "changes_near_en_rise")
 RANDOM_COVERAGE = ("glitches_low", "glitches_high", "spanning", "ready_cycles",
-                   "en_drops_at_ready", "bias_drops_at_ready")
-RESET_FIELDS = ("cases", "checks", "failures", "unknown", "released")
+                   "en_drops_at_ready", "bias_drops_at_ready", "rate_changes_at_ready",
+                   "trim_changes_at_ready", "changes_in_settle", "changes_en_low",
+                   "changes_near_en_rise")
+RESET_FIELDS = ("cases", "checks", "failures", "unknown", "released", "changes", "restarts")
 
 
 class BenchError(Exception):
@@ -74,12 +84,14 @@ def read_reset(text, cases):
         raise BenchError(f"reset bench: {result['cases']} cases and {result['checks']} checks")
     if result["released"] != cases:
         raise BenchError(f"reset bench: the model reached ready in {result['released']} of {cases} cases")
+    if result["changes"] <= 0 or result["restarts"] <= 0:
+        raise BenchError(f"reset bench: {result['changes']} setting changes and {result['restarts']} restarts")
     return result
 
 
-def run(command, log):
+def run(command, log, cwd=ROOT):
     try:
-        done = subprocess.run([str(part) for part in command], cwd=ROOT,
+        done = subprocess.run([str(part) for part in command], cwd=cwd,
                               capture_output=True, text=True)
     except OSError as error:
         raise BenchError(f"{command[0]}: {error}") from None
@@ -95,25 +107,26 @@ def synthesise(out):
     folder.mkdir(parents=True, exist_ok=True)
     if not LIBERTY.is_file():
         raise BenchError(f"no Liberty at {LIBERTY}")
-    link = folder / LIBERTY.name
-    link.unlink(missing_ok=True)
-    link.symlink_to(LIBERTY)
-
-    # the flow script writes into build/seq, so its paths are moved to the run folder
-    script = (ROOT / "flow/la_seq.ys").read_text()
-    if "write_verilog" not in script:
-        raise BenchError("flow/la_seq.ys writes no gate netlist")
-    commands = "\n".join(line for line in script.splitlines() if not line.lstrip().startswith("#"))
-    if commands.count("build/") != commands.count("build/seq/"):
-        raise BenchError("flow/la_seq.ys names a folder other than build/seq")
-    (folder / "la_seq.ys").write_text(script.replace("build/seq/", f"{folder}/"))
+    for source in (LIBERTY, ROOT / "rtl/la_seq.sv"):
+        link = folder / source.name
+        link.unlink(missing_ok=True)
+        link.symlink_to(source)
 
     netlist = folder / "la_seq.v"
     netlist.unlink(missing_ok=True)
-    run(["yosys", "-q", "-l", folder / "yosys.log", "-s", folder / "la_seq.ys"], folder / "yosys.out")
+    run(["yosys", "-q", "-l", "yosys.log", "-s", ROOT / "flow/la_seq.ys"], folder / "yosys.out", cwd=folder)
     if not netlist.is_file():
         raise BenchError(f"yosys wrote no {netlist}")
     return netlist
+
+
+def routed():
+    """The whole routed netlist of the build-time flow, which the transistor benches simulate."""
+    try:
+        check_current(FLOW_RUN)
+    except StaleRun as error:
+        return None, str(error)
+    return FLOW_RUN / NETLIST, None
 
 
 def compile_bench(out, name, top, sources, defines=()):
@@ -131,16 +144,24 @@ def main():
     model = ROOT / "tb/la_seq_model.sv"
     random_bench = ROOT / "tb/la_seq_bench.sv"
     reset_bench = ROOT / "tb/la_seq_reset_bench.sv"
-    netlist = synthesise(out)
-    designs = (
-        ("rtl", [ROOT / "rtl/la_seq.sv"], ()),
-        ("gates", [netlist, *CELL_MODELS], GATE_DEFINES),
-    )
+    designs = [
+        ("rtl", ROOT / "rtl/la_seq.sv"),
+        ("gates", synthesise(out)),
+    ]
 
+    # a routed netlist that is missing or older than the RTL is one failure
     total = 0
-    for design, sources, defines in designs:
+    netlist, problem = routed()
+    if netlist is None:
+        total += 1
+        print(f"routed: not run, {problem}")
+    else:
+        designs.append(("routed", netlist))
+
+    for design, source in designs:
+        sources = [source, *CELL_MODELS]
         image = compile_bench(out, f"{design}_random", "la_seq_bench",
-                              [random_bench, model, *sources], defines)
+                              [random_bench, model, *sources], CELL_DEFINES)
         for seed in SEEDS:
             text = run(["vvp", "-n", image, f"+seed={seed}", f"+cycles={CYCLES}"],
                        out / f"{design}_random_{seed}.log")
@@ -150,12 +171,13 @@ def main():
                   f"{result['failures']} failures ({result['unknown']} unknown)")
 
         image = compile_bench(out, f"{design}_reset", "la_seq_reset_bench",
-                              [reset_bench, model, *sources], defines)
+                              [reset_bench, model, *sources], CELL_DEFINES)
         text = run(["vvp", "-n", image], out / f"{design}_reset.log")
         result = read_reset(text, RESET_CASES)
         total += result["failures"]
         print(f"{design} reset: {result['cases']} ramps, {result['checks']} checks, "
-              f"{result['failures']} failures ({result['unknown']} unknown)")
+              f"{result['failures']} failures ({result['unknown']} unknown), "
+              f"{result['changes']} setting changes, {result['restarts']} restarts")
 
     print(f"failures = {total}")
 

@@ -6,8 +6,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
 
-from flow_bench import (FINISH_METRICS, ROUTE_METRICS, ReportError, read_metrics, read_session,
-                        worst_slack)
+from flow_bench import (FINISH_METRICS, ROUTE_METRICS, ReportError, cells_above_gate, read_metrics,
+                        read_session, worst_slack)
 
 CASES = ROOT / "tests" / "cases"
 
@@ -17,9 +17,29 @@ def session(name):
 
 
 def test_session_figures():
-    assert session("ss_cold") == {"setup": 7.5315, "hold": 0.6612, "electrical": 0}
-    assert session("ss_hot") == {"setup": 7.8425, "hold": -0.0421, "electrical": 3}
-    assert session("ff_hot") == {"setup": -1.25, "hold": 0.2091, "electrical": 4}
+    gate = ["clock_gate/CLK"]
+    assert session("ss_cold") == {"setup": 7.5315, "hold": 0.6612, "electrical": 0, "clock_loads": gate}
+    assert session("ss_hot") == {"setup": 7.8425, "hold": -0.0421, "electrical": 3, "clock_loads": gate}
+    assert session("ff_hot") == {"setup": -1.25, "hold": 0.2091, "electrical": 4, "clock_loads": gate}
+
+
+@pytest.mark.parametrize("loads, count", [
+    (["clock_gate/CLK"], 0),
+    (["clkbuf_0_clk/A"], 2),
+    (["clock_gate/CLK", "clkbuf_0_clk/A"], 1),
+])
+def test_clock_cells_above_gate(loads, count):
+    assert cells_above_gate(loads) == count
+
+
+def test_clock_tree_above_gate_is_read():
+    assert cells_above_gate(session("clock_above_gate")["clock_loads"]) == 2
+
+
+def test_session_without_clock_loads_fails():
+    text = (CASES / "flow_session_ss_cold.txt").read_text().replace("clock port load clock_gate/CLK\n", "")
+    with pytest.raises(ReportError):
+        read_session(text)
 
 
 @pytest.mark.parametrize("names, worst", [

@@ -23,3 +23,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # floorplan, core on the site grid
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.06 5.44 54.74 54.4
+
+# clock tree: no dummy load, which would only balance two leaf buffers and
+# switch at every clock
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
