@@ -27,3 +27,8 @@ export CORE_AREA = 5.06 5.44 54.74 54.4
 # clock tree: no dummy load, which would only balance two leaf buffers and
 # switch at every clock
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+
+# The ports are short nets inside the macro, so port buffers would only add
+# devices to every transistor bench that simulates the routed netlist; the
+# resizer still buffers a port whose load needs it.
+export DONT_BUFFER_PORTS = 1
