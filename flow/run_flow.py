@@ -45,7 +45,9 @@ def check_current(work):
         record = json.loads(record_path.read_text())
         made = record["inputs"]
     except (ValueError, KeyError, TypeError):
-        raise StaleRun(f"{record_path} is not a flow record") from None
+        made = None
+    if not isinstance(made, dict):
+        raise StaleRun(f"{record_path} is not a flow record")
     finished = record_path.stat().st_mtime
     for name in INPUTS:
         path = ROOT / name

@@ -1,3 +1,5 @@
+import json
+import os
 import sys
 from pathlib import Path
 
@@ -8,6 +10,7 @@ sys.path.insert(0, str(ROOT / "flow"))
 
 from flow_bench import (FINISH_METRICS, ROUTE_METRICS, ReportError, cells_above_gate, read_metrics,
                         read_session, worst_slack)
+from run_flow import INPUTS, NETLIST, RECORD, StaleRun, check_current, digest, results
 
 CASES = ROOT / "tests" / "cases"
 
@@ -99,3 +102,50 @@ def test_negative_count_fails():
     with pytest.raises(ReportError):
         read_metrics('{"detailedroute__route__drc_errors": -1, '
                      '"detailedroute__antenna__violating__nets": 0}', ROUTE_METRICS)
+
+
+def finished_run(work, inputs=None):
+    results(work).mkdir(parents=True)
+    (results(work) / "6_final.odb").write_text("")
+    (work / NETLIST).write_text("")
+    made = inputs or {name: digest(ROOT / name) for name in INPUTS}
+    (work / RECORD).write_text(json.dumps({"inputs": made, "seconds": 90}))
+
+
+def test_current_run_is_taken(tmp_path):
+    finished_run(tmp_path)
+    assert check_current(tmp_path)["seconds"] == 90
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(StaleRun):
+        check_current(tmp_path)
+
+
+def test_run_of_other_rtl_fails(tmp_path):
+    finished_run(tmp_path, {name: "0" * 64 for name in INPUTS})
+    with pytest.raises(StaleRun):
+        check_current(tmp_path)
+
+
+def test_run_older_than_rtl_fails(tmp_path):
+    finished_run(tmp_path)
+    os.utime(tmp_path / RECORD, (0, 0))
+    with pytest.raises(StaleRun):
+        check_current(tmp_path)
+
+
+@pytest.mark.parametrize("lost", ["netlist", "database"])
+def test_unfinished_run_fails(tmp_path, lost):
+    finished_run(tmp_path)
+    (tmp_path / NETLIST if lost == "netlist" else results(tmp_path) / "6_final.odb").unlink()
+    with pytest.raises(StaleRun):
+        check_current(tmp_path)
+
+
+@pytest.mark.parametrize("text", ['{"inputs": ', '{"inputs": []}', '[]'])
+def test_garbled_record_fails(tmp_path, text):
+    finished_run(tmp_path)
+    (tmp_path / RECORD).write_text(text)
+    with pytest.raises(StaleRun):
+        check_current(tmp_path)
