@@ -1,31 +1,29 @@
 # sis-nic-limiter
 
-sis-nic-limiter is a power-gated limiting amplifier hard macro on SKY130 for the 2.5 Gb/s receive path of an optical link. It sits between an on-chip TIA and the CDR. An input stage with no NIC drives four NIC gain stages, inverse-scaled by 0.8, and a source-follower buffer drives the 50 fF CDR input. A DC offset-cancellation loop senses the last stage, a constant-gm bias with a constant-I·R branch feeds the tails, and a synthesised SystemVerilog sequencer raises ready once the loop has settled.
+sis-nic-limiter is a power-gated limiting amplifier hard macro on SKY130 for the receive path of an optical link, with a 2.5 Gb/s range and a 1.25 Gb/s range at about half the power. It sits between an on-chip TIA and the CDR. An input stage with no NIC drives four NIC gain stages, inverse-scaled by 0.8, and a source-follower buffer drives the 50 fF CDR input. A DC offset-cancellation loop senses the last stage, a constant-gm bias with a constant-I·R branch and a trimmed line feeds the tails, and a synthesised SystemVerilog sequencer raises ready once the loop has settled and carries the range pins to the analog core.
 
 ```
 inp/inn -> la_stage_in -> 4 x (la_stage_nic + la_nic) -> la_outbuf -> outp/outn
                ^                                  |
                +------ la_offset (filter, Gm) <---+
-en -> la_bias -> tails, bias_ok -> la_seq (clk) -> fast, ready
+en -> la_bias -> vbn, vbt, vbir, bias_ok
+en, clk, bias_ok, rate, trim[2:0] -> la_seq -> fast, ready, rate_q, trim_q[2:0] -> la_core
 ```
 
-## Layout
-
-The NIC chain (the input stage, the four NIC stages and their NICs) is drawn as one cell, `la_chain`, by the Magic script `layout/la_chain.tcl` (`make layout`, picture by `make layout-png`). Its input pairs, tails and NIC pairs are common-centroid with dummies, and each stage's loads are two parallel segments a side drawn R1 R2 R2 R1 between dummies, each segment fed from the vdd rail by its own riser. A vdd rail along the top edge and a vss rail along the bottom edge, with metal4 pins at both ends, are joined by metal4 straps over every column, and the tail rows' tap strips are doubled on metal2. Every rail drops under 3 mV to the farthest device at ss_hot and ff_cold and stays under the kit's electromigration limit (doc/design_notes.md). Every port and probed inner net is labelled in the top cell. `make layout-drop` compares the chain extracted with wire resistance against the capacitance-only extraction that CI uses. `signoff/la_chain.toml` holds its DRC, LVS, capacitance extraction and one row on the chain alone (bandwidth with the TIA model in and the buffer's input capacitance out, at least 1.8 GHz). In `signoff/nic_la.toml` every bench simulates the extracted chain, while the buffer, the offset loop, the bias and the sequencer stay schematic.
-
-![la_chain layout](doc/la_chain_layout.png)
-
-## Model
-
-`nicla/model.py` is a behavioural model of the macro, fitted at each corner to block simulations of the transistors. The input network is the TIA model's 200 ohm and 250 fF with the input stage's own capacitance. Each stage is a static limiting curve, taken from a slow ramp of the chain with the offset loop held open, ahead of its linear dynamics, fitted to the AC response between the labelled nodes of the extracted chain (a single pole for the input stage and the buffer, a second-order section with a pole-zero doublet for each NIC stage). The offset loop is the feedback of its fitted return ratio. Input-referred noise comes from .noise and offset from the offset bench's method. The command bench `model` (`benches/model.py`) runs these simulations, one transistor eye of the chain, buffer and loop from their settled operating point, and the model on the same two PRBS7 patterns, and prints the difference in jitter, the model's eye over 100 patterns, its bit-error estimate and the loop's low-frequency corner. The bench `model_record` runs the model alone over 100 patterns at 40 and 300 mVppd with the loop settled under data from each mismatch sample's raw input offset, and `model_loop` prints only the loop's corner, for the loop_corner row.
-
-## Sequencer
-
-`rtl/la_seq.sv` holds the offset loop in fast settle for 16 clocks after the reset is released and raises ready 2 clocks later. Its reset is en and bias_ok together, released through a two-register synchroniser. The bench `sequencer` (`tb/run_sequencer.py`) runs seeded random sequences of en and bias_ok, glitches shorter than a clock included, against a cycle-accurate reference model in Icarus, and a reset test that starts the registers unknown with en high. Both run on the RTL and on the gate netlist with the kit's cell models. The bench `flow` (`flow/flow_bench.py`, `make flow`) takes the sequencer through the stock OpenROAD flow (sky130hd, slow and fast corners, a 5% derate, 50 MHz) and times the routed result at both temperature ends of each corner.
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | input | Data from the TIA, DC-coupled, common mode vdd - 0.4 V (vdd - 0.5 to vdd - 0.3 V) |
+| outp, outn | output | Limited data to the CDR, 50 fF each |
+| en | input | Enable. Low turns off every tail and bias current, resets the sequencer, stops its clock and pulls both outputs to vdd |
+| clk | input | 50 MHz sequencer clock, gated inside by en |
+| ready | output | High once the offset loop has settled after en rises or after a range change |
+| rate | input | High selects 2.5 Gb/s, low 1.25 Gb/s. Static in use |
+| trim[2:0] | input | Bias trim of the 1.25 Gb/s range, binary, code 4 nominal. Static in use |
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 ## Results
 
-Every transistor figure below is simulated with the NIC chain extracted from its layout (capacitance only) and with the buffer, the offset loop, the bias and the sequencer from their schematics. The operating-point benches (ac, ac_cm, offset, offset_data, noise, headroom) instantiate the analog core, `la_core`, with the sequencer's fast output held low by a kit tie cell, as the woken sequencer holds it. The transient benches (link, link_cm, wake, power, startup) run the whole macro with the sequencer's transistors, with ready and bias_ok loaded by kit inverters and gear integration. The rows model_jitter, loop_corner, record_jitter and record_offset come from the model, sequencer_bench from Icarus and the sequencer rows of the flow from OpenROAD. Where a row has mismatch samples, its worst sample is shown. Rows that are not met are listed in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.md`, gives the same rows with their margins.
+Every transistor figure below is simulated with the NIC chain extracted from its layout (capacitance only), the buffer, the offset loop and the bias from their schematics, and the sequencer from its routed netlist of kit cells. The operating-point benches (ac, ac_cm, offset, offset_data, noise, headroom, trim) instantiate the analog core, `la_core`, with the sequencer's outputs held by kit tie cells as the woken sequencer holds them. The transient benches (link, link_cm, wake, wake_change, power, startup) run the whole macro with the sequencer's transistors, with ready and bias_ok loaded by kit inverters and gear integration. The rows model_jitter, loop_corner, low_loop_corner, record_jitter and record_offset come from the model, sequencer_bench from Icarus and the sequencer rows of the flow from OpenROAD. Where a row has mismatch samples, its worst sample is shown. Rows that are not met are listed in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.md`, gives the same rows with their margins.
 
 <!-- results: written by doc/results.py -->
 
@@ -102,11 +100,31 @@ Run time of each bench in that run, from its run folders' file times:
 
 The crossings of process, supply, temperature and passives that CI leaves out are in doc/crossings.md (`make crossings`).
 
+## The 1.25 Gb/s range
+
+With rate low every stage load doubles, and the tails of the input stage, the first three NIC stages and the buffer's sinks take a fraction f of their 2.5 Gb/s current from a trimmed bias line, vbt, so that each stage keeps its I·R and its levels. f is set by trim in eight binary steps (the trim rows, trim bench). The swing stage's constant-I·R tail halves on its own because the replica resistor of its servo doubles. The NICs keep their tails on vbn at half their 2.5 Gb/s current, whatever the trim, and the bias_ok detector keeps comparing full vbn units, so start-up and the detector behave as at 2.5 Gb/s. Each stage's switched load segment is cut at its vdd head by a pfet sized for a pole of at least 4 GHz with its off capacitance, and is shortened by the switch's on-resistance so that the 2.5 Gb/s loads keep their values. In the offset loop a switched shunt cuts the gain after the filter, because the chain's gain is up to 16 dB higher in this range, and fast settle keeps half the resistance it keeps at 2.5 Gb/s, so that the lowest code still settles within the 16 clocks. The rows of this range are the project's own, with the limits of the architecture's table of the low-rate range.
+
+rate and trim reach the analog core only through the sequencer. Its registered copies follow the pins while it is in reset, so each wake-up starts in the selected range, and a change while it runs lowers ready and raises fast one clock before the copies move, so that the levels never move while ready is high (wake_change bench, rows rate_change and rate_change_order).
+
+## Layout
+
+The NIC chain (the input stage, the four NIC stages and their NICs) is drawn as one cell, `la_chain`, by the Magic script `layout/la_chain.tcl` (`make layout`, picture by `make layout-png`). Its input pairs, tails and NIC pairs are common-centroid with dummies, and each stage's loads are two parallel segments a side drawn R1 R2 R2 R1 between dummies, each segment fed from the vdd rail by its own riser. The switched segments' risers pass through gaps in the n-tap of a row of load switches that lies over the vdd rail, and a row beside the NIC resistors holds the NIC's range switches and the inverter of its tail gates. A vdd rail near the top edge and a vss rail along the bottom edge, with metal4 pins at both ends, are joined by metal4 straps over every column, and the tail rows' tap strips are doubled on metal2. Every rail drops under 3 mV to the farthest device at ss_hot and ff_cold and stays under the kit's electromigration limit (doc/design_notes.md). Every port and probed inner net is labelled in the top cell. The cell is 117.2 by about 77 um. `make layout-drop` compares the chain extracted with wire resistance against the capacitance-only extraction that CI uses. `signoff/la_chain.toml` holds its DRC, LVS, capacitance extraction and two rows on the chain alone, with the TIA model in and the buffer's input capacitance out: its bandwidth at 2.5 Gb/s, at least 1.8 GHz, and in the 1.25 Gb/s range, at least 0.9 GHz. In `signoff/nic_la.toml` every bench simulates the extracted chain, while the buffer, the offset loop and the bias stay schematic and the sequencer is its routed netlist.
+
+![la_chain layout](doc/la_chain_layout.png)
+
+## Model
+
+`nicla/model.py` is a behavioural model of the macro, fitted at each corner to block simulations of the transistors. The input network is the TIA model's 200 ohm and 250 fF with the input stage's own capacitance. Each stage is a static limiting curve, taken from a slow ramp of the chain with the offset loop held open, ahead of its linear dynamics, fitted to the AC response between the labelled nodes of the extracted chain (a single pole for the input stage and the buffer, a second-order section with a pole-zero doublet for each NIC stage). The offset loop is the feedback of its fitted return ratio. Input-referred noise comes from .noise and offset from the offset bench's method. The command bench `model` (`benches/model.py`) runs these simulations, one transistor eye of the chain, buffer and loop from their settled operating point, and the model on the same two PRBS7 patterns, and prints the difference in jitter, the model's eye over 100 patterns, its bit-error estimate and the loop's low-frequency corner. The bench `model_record` runs the model alone over 100 patterns at 40 and 300 mVppd with the loop settled under data from each mismatch sample's raw input offset, and `model_loop` prints only the loop's corner, for the loop_corner row.
+
+## Sequencer
+
+`rtl/la_seq.sv` gates its own clock with en through the kit's clock-gate cell, so nothing below the gate switches while en is low. Its reset is en and bias_ok together. In reset fast is high, ready is low, and rate_q and trim_q follow the pins with no clock, so the release moves none of them. After the release, passed through a two-register synchroniser, it holds the offset loop in fast settle for 16 clocks and raises ready 2 clocks after fast falls. rate and trim pass a two-register synchroniser of their own. On the edge after a new value reaches its output, ready falls and fast rises, the copies take the new value one edge later, and the count runs again as after a release. `make seq` takes the block through the stock OpenROAD flow (sky130hd, slow and fast corners, a 5% derate, 50 MHz) and writes `build/seq/la_seq.spice` from the routed netlist, which every whole-circuit bench simulates. The bench `sequencer` (`tb/run_sequencer.py`) runs seeded random sequences of en, bias_ok, rate and trim, glitches shorter than a clock included, against a cycle-accurate reference model in Icarus, and a reset test that starts the registers unknown with en high. Both run on the RTL and on the gate netlists with the kit's cell models. The bench `flow` (`flow/flow_bench.py`) times the routed result of that same build at both temperature ends of each corner.
+
 ## Set-up
 
     make signoff
     make test
 
-The first builds the netlists, the sequencer and the chain's layout and runs `signoff run` on each configuration in `signoff/`. The second runs the tests of the measurements, the model and the benches' readers. The project needs `signoff`, ngspice, xschem, Magic, Yosys, Icarus Verilog and the OpenROAD flow (`$FLOW_HOME`) on the path, with the SKY130 kit under `$PDK_ROOT`. Only SIGNOFF PASS is signed off.
+The first builds the netlists, the sequencer through its flow and the chain's layout, and runs `signoff run` on each configuration in `signoff/`. The second runs the tests of the measurements, the model and the benches' readers. The project needs `signoff`, ngspice, xschem, Magic, Yosys, Icarus Verilog and the OpenROAD flow (`$FLOW_HOME`) on the path, with the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool, and the last line of its run is the verdict: only SIGNOFF PASS is signed off.
 
 `make datasheet-plots RUN=build/signoff/nic_la RUN_NAME="..."` draws the datasheet's plots into doc/plots/ from a finished sign-off run, and `python3 doc/results.py RUN "..." README.md doc/datasheet.md` writes the results tables.

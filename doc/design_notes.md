@@ -207,3 +207,13 @@ Each attempt below was simulated at ss_rc_low with the chain's schematic copy in
 | L = 0.25 lines with the 875 ohm NIC resistor | 69 mV, met | 44.3 dB and 1.22 GHz at ss_hot against the 1.6 GHz row, because the NIC's low-frequency gain grows while its high-frequency gain does not |
 
 The row at this crossing needs tails whose overdrive does not grow with 1/(mu R), for example a bias that holds each stage's I·R drop to a replica, which changes the constant-gm bias that the specification names. crossing_headroom stays in the pending list with the figures of the committed design.
+
+## Offset loop gain over the trim codes
+
+With the offset loop's two tails on the trimmed line, the loop bench gave a loop gain of 2.2 at code 0 and ss_cold and 65 at code 7 and ss_hot in the low range (`signoff sim signoff/nic_la.toml loop --at rate=0`, trim 0 and 7). The chain's gain rises with f and both of the loop's own stages follow f as well, so the normal-mode corner at code 7 and ff_cold was 0.76 MHz against the low_loop_corner row's 0.5 MHz, while fast settle at code 0 and ss_cold had a time constant of 190 ns, too slow for the 16 clocks of fast settle. The loop's tails now sit on vbn, whose current the trim does not reach, so the loop gain spans the codes as the chain's gain alone does. A pfet, on only in the low range, shunts the gain stage after the filter with 450 ohm, and in fast settle in the low range two pfets in series short half of the 42 kOhm that fast settle keeps at 2.5 Gb/s. The loop bench then gives the normal-mode corner at code 7 and ff_cold under 0.5 MHz and fast-settle unity-gain frequencies of several MHz at code 0 and ss_cold, with phase margins over 83 degrees in both ranges.
+
+A first attempt lowered the corner with a 10 MOhm poly segment in series with each side of the filter, shorted at 2.5 Gb/s. About 0.4 pF of distributed capacitance along each 10 mm segment put a pole below the loop's unity-gain frequency, and the phase margin fell to 55 to 62 degrees, so it was replaced by the shunt. The fast-settle resistance kept in both ranges fell from 167 to 42 kOhm at the same time, which raises the fast-settle unity-gain frequency at 2.5 Gb/s to 23 to 47 MHz with 85 degrees of margin.
+
+## A behavioural source with parameters
+
+The link and power benches first chose the data pattern of the selected range with one behavioural source, `v = {rate} * v(data) + {1 - rate} * v(data_low)`. Its node read 1 V at the operating point with both patterns at 0 V, so the chain's input carried a 40 mV step before any data and the output limited at +0.47 V for the whole run (link bench at tt, 62 errors in 254 bits). Two linear controlled sources in series, with gains rate and 1 - rate, give 0 V at rest.
