@@ -90,8 +90,10 @@ def measure_change(time, diff, ready, step, threshold, period, band=0.1, step_gr
 
     The error is the largest distance of the clock-period mean from its final
     value after the step, and the offset is settled once the mean stays within
-    band of it. Ready must fall after the step and rise again; a grid point at
-    which ready is high while the mean is outside its band counts as unsettled.
+    band of it. The levels move once the mean leaves the same band about its
+    value at the step, since the old range settles to an offset of its own.
+    Ready must fall after the step and rise again; a grid point between that
+    move and settling at which ready is high counts as unsettled.
     """
     time = np.asarray(time, dtype=float)
     ready = np.asarray(ready, dtype=float)
@@ -119,7 +121,11 @@ def measure_change(time, diff, ready, step, threshold, period, band=0.1, step_gr
     settled = settle_time(grid, mean, step, peak, final, band)
     if settled is None:
         raise ValueError("offset never settles after the step")
+    limit = band * abs(peak - final)
+    before = np.interp(step, grid, mean)
+    moved = np.nonzero((grid > step) & ~(np.abs(mean - before) <= limit))[0]
+    start = grid[moved[0]] if moved.size else settled
     flag = np.interp(grid, time, ready) > threshold
-    outside = ~(np.abs(mean - final) <= band * abs(peak - final))
-    unsettled = int(np.any((grid > step) & (grid < settled) & flag & outside))
+    outside = ~(np.abs(mean - final) <= limit)
+    unsettled = int(np.any((grid >= start) & (grid < settled) & flag & outside))
     return ChangeResult(max(back, settled) - step, back - step, settled - step, peak, final, unsettled)

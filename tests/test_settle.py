@@ -78,10 +78,11 @@ def test_record_cut_after_ready_fails():
         measure_wake(time, diff, ready, ok, 50e-9, 0.9, PERIOD)
 
 
-def change_record(tau, drop_at, back_at, switch_at, peak=0.03, final=0.001, step_at=1.2e-6,
+def change_record(tau, drop_at, back_at, switch_at, peak=0.03, final=0.001, start=None, step_at=1.2e-6,
                   end=2.8e-6, grid=0.5e-9):
     time = np.arange(0.0, end, grid)
-    diff = np.where(time < switch_at, final, final + peak * np.exp(-(time - switch_at) / tau))
+    start = final if start is None else start
+    diff = np.where(time < switch_at, start, final + peak * np.exp(-(time - switch_at) / tau))
     ready = np.where((time > drop_at) & (time < back_at), 0.0, 1.8)
     return time, diff, ready, step_at
 
@@ -127,3 +128,20 @@ def test_change_in_a_truncated_record_fails():
     time, diff, ready, step = change_record(16e-9, 1.26e-6, 1.70e-6, 1.28e-6, end=1.65e-6)
     with pytest.raises(ValueError, match="never rises"):
         measure_change(time, diff, ready, step, 0.9, PERIOD)
+
+
+def test_change_from_another_settled_offset_is_settled_until_the_levels_move():
+    # the old range rests 68 mV from the new range's final offset, outside the
+    # new band, but nothing moves until ready is low
+    time, diff, ready, step = change_record(16e-9, 1.26e-6, 1.70e-6, 1.28e-6, peak=0.35, final=0.075,
+                                            start=0.007)
+    result = measure_change(time, diff, ready, step, 0.9, PERIOD)
+    assert result.unsettled_while_ready == 0
+    assert result.change_s == pytest.approx(500e-9, abs=1e-9)
+
+
+def test_change_from_another_settled_offset_that_moves_with_ready_high_is_unsettled():
+    time, diff, ready, step = change_record(16e-9, 1.26e-6, 1.70e-6, 1.21e-6, peak=0.35, final=0.075,
+                                            start=0.007)
+    result = measure_change(time, diff, ready, step, 0.9, PERIOD)
+    assert result.unsettled_while_ready == 1
