@@ -19,7 +19,13 @@ def kit_cells(path):
     """Each subcircuit's pins and how many devices it holds."""
     cells = {}
     name = None
+    lines = []
     for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
         words = line.split()
         if not words:
             continue

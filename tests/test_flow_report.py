@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "flow"))
 from flow_bench import (FINISH_METRICS, ROUTE_METRICS, ReportError, cells_above_gate, read_metrics,
                         read_session, worst_slack)
 from run_flow import INPUTS, NETLIST, RECORD, StaleRun, check_current, digest, results
+from spice_netlist import kit_cells
 
 CASES = ROOT / "tests" / "cases"
 
@@ -149,3 +150,13 @@ def test_garbled_record_fails(tmp_path, text):
     (tmp_path / RECORD).write_text(text)
     with pytest.raises(StaleRun):
         check_current(tmp_path)
+
+
+def test_kit_cell_pins_continue_on_plus_lines(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt scan_flop CLK D VGND VPWR Q\n+ Q_N\nX0 Q D VGND VGND nfet\n"
+                     "X1 Q_N Q VPWR VPWR pfet\n.ends\n.subckt fill VGND VPWR\n.ends\n")
+    assert kit_cells(cells) == {
+        "scan_flop": {"pins": ["CLK", "D", "VGND", "VPWR", "Q", "Q_N"], "devices": 2},
+        "fill": {"pins": ["VGND", "VPWR"], "devices": 0},
+    }
