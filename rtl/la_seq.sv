@@ -12,18 +12,18 @@ module la_seq (
 
     localparam int FastClocks = 16;
     localparam int ReadyDelay = 2;
-    localparam int LastCount = FastClocks + ReadyDelay - 1;
 
     logic gated_clk;
     logic reset_n;
     logic restart;
+    logic load;
+    logic changed;
+    logic settled;
     logic [1:0] sync;
-    logic [$clog2(LastCount + 1) - 1:0] count;
+    logic [$clog2(FastClocks) - 1:0] count;
     logic [3:0] setting;
     logic [3:0] setting_first;
-    logic [3:0] setting_second;
     logic [3:0] setting_copy;
-    logic [3:0] setting_next;
     logic [3:0] load_one_n;
     logic [3:0] load_zero_n;
 
@@ -41,62 +41,59 @@ module la_seq (
     // release synchroniser, restarted at its second stage by a new setting
     always_ff @(posedge gated_clk or negedge reset_n)
         if (!reset_n) sync <= '0;
-        else if (restart) sync <= 2'b01;
-        else sync <= {sync[0], 1'b1};
+        else sync <= {sync[0] && !restart, 1'b1};
 
-    // clocks since release, held at the last one
-    always_ff @(posedge gated_clk or negedge reset_n)
-        if (!reset_n) count <= '0;
-        else if (restart) count <= '0;
-        else if (sync[1] && count != LastCount) count <= count + 1'b1;
+    // The count needs no reset of its own. It is cleared at every clock until
+    // sync[1] is high, which takes two clocks after a release and one after a
+    // restart. It wraps as fast settle ends, and only its first clocks after
+    // that are read.
+    always_ff @(posedge gated_clk)
+        if (!sync[1]) count <= '0;
+        else count <= count + 1'b1;
 
     always_ff @(posedge gated_clk or negedge reset_n)
-        if (!reset_n) begin
-            fast <= 1'b1;
-            ready <= 1'b0;
-        end else if (restart) begin
-            fast <= 1'b1;
-            ready <= 1'b0;
-        end else begin
-            fast <= count < FastClocks - 1;
-            ready <= count == LastCount;
-        end
+        if (!reset_n) settled <= 1'b0;
+        else if (restart) settled <= 1'b0;
+        else if (sync[1] && count == FastClocks - 1) settled <= 1'b1;
+
+    always_ff @(posedge gated_clk or negedge reset_n)
+        if (!reset_n) ready <= 1'b0;
+        else if (restart) ready <= 1'b0;
+        else if (settled && count == ReadyDelay - 1) ready <= 1'b1;
+
+    assign fast = !settled;
 
     // setting synchroniser and the copies that drive the analog switches
     assign setting = {trim, rate};
-    assign restart = sync[1] && setting_second != setting_copy;
 
-    // In reset each setting register is set or cleared from its pin, clock or
-    // no clock, so that a wake-up starts in the selected range and the release
-    // moves none of them. The kit's flop with both asynchronous inputs is
-    // instantiated because the synthesis front end takes only one.
+    // The first stage needs no reset. The clock runs whenever en is high, so
+    // it is refreshed at the two edges before sync[1] lets a restart through.
+    always_ff @(posedge gated_clk)
+        setting_first <= setting;
+
+    // The copies are the second stage. They load at the second edge after a
+    // release or restart, once ready is already low, and the change flag
+    // skips that edge, where it would still compare against the old copy.
+    assign load = sync == 2'b01;
+
+    always_ff @(posedge gated_clk)
+        changed <= !load && setting_first != setting_copy;
+
+    assign restart = sync[1] && changed;
+
+    // In reset each copy is set or cleared from its pin, clock or no clock,
+    // so that a wake-up starts in the selected range and the release moves
+    // none of them. The kit's scan flop is instantiated because it has both
+    // asynchronous inputs, which the synthesis front end cannot infer, and
+    // its scan multiplexer serves as the load select.
     assign load_one_n = ~setting | {4{reset_n}};
     assign load_zero_n = setting | {4{reset_n}};
 
-    // the copies load one edge after a restart, once ready is already low
-    assign setting_next = sync == 2'b01 ? setting_second : setting_copy;
-
     for (genvar i = 0; i < 4; i++) begin : setting_bit
-        sky130_fd_sc_hd__dfbbp_1 first (
-            .D(setting[i]),
-            .CLK(gated_clk),
-            .SET_B(load_one_n[i]),
-            .RESET_B(load_zero_n[i]),
-            .Q(setting_first[i]),
-            .Q_N()
-        );
-
-        sky130_fd_sc_hd__dfbbp_1 second (
-            .D(setting_first[i]),
-            .CLK(gated_clk),
-            .SET_B(load_one_n[i]),
-            .RESET_B(load_zero_n[i]),
-            .Q(setting_second[i]),
-            .Q_N()
-        );
-
-        sky130_fd_sc_hd__dfbbp_1 copy (
-            .D(setting_next[i]),
+        sky130_fd_sc_hd__sdfbbp_1 copy (
+            .D(setting_copy[i]),
+            .SCD(setting_first[i]),
+            .SCE(load),
             .CLK(gated_clk),
             .SET_B(load_one_n[i]),
             .RESET_B(load_zero_n[i]),

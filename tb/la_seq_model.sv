@@ -22,9 +22,10 @@ module la_seq_model #(
     // rising clock edges since the last release or restart, held once ready is up
     int edges = ReadyAt;
 
-    // the setting at the synchroniser's two stages and in the copy
+    // the setting at the synchroniser's first stage, a difference from the
+    // copy seen there one clock later, and the copy
     logic [3:0] first;
-    logic [3:0] second;
+    logic changed = 1'b0;
     logic [3:0] copy;
 
     function automatic bit running();
@@ -36,19 +37,21 @@ module la_seq_model #(
         if (!running()) begin
             edges = 0;
             first = {trim, rate};
-            second = first;
             copy = first;
         end
 
-    // A new setting at the synchroniser's output restarts the count as if the
-    // release had just passed the first stage; the copy takes the setting as
-    // the count passes the second stage.
+    // The copy takes the first stage's setting as the count passes the
+    // release synchroniser's first stage. A change seen a clock after the
+    // first stage restarts the count there, except on the clock that loads
+    // the copy, which still compares against the old copy.
     always @(posedge clk)
-        if (running()) begin
-            if (edges == SyncClocks - 1) copy = second;
-            if (edges >= SyncClocks && second != copy) edges = SyncClocks - 1;
+        if (running()) begin : clock_edge
+            bit loading;
+            loading = edges == SyncClocks - 1;
+            if (edges >= SyncClocks && changed) edges = SyncClocks - 1;
             else if (edges < ReadyAt) edges = edges + 1;
-            second = first;
+            changed = !loading && first != copy;
+            if (loading) copy = first;
             first = {trim, rate};
         end
 

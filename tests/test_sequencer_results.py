@@ -35,7 +35,7 @@ def test_reset_result_is_read():
     assert result["unknown"] == 11
     assert result["checks"] == 756
     assert result["changes"] == 8
-    assert result["restarts"] == 5
+    assert result["restarts"] == 4
 
 
 @pytest.mark.parametrize("seed, cycles", [(2, 20000), (1, 19999)])
