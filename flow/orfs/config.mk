@@ -24,9 +24,18 @@ export HOLD_SLACK_MARGIN = 0.1
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.06 5.44 54.74 54.4
 
-# clock tree: no dummy load, which would only balance two leaf buffers and
-# switch at every clock
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+# synthesis: every net is short inside a 60 um block, so the smallest drive
+# of each cell is enough, and the half-adder cells are larger than the gates
+# that abc finds for a four-bit count
+export ADDER_MAP_FILE =
+export DONT_USE_CELLS += sky130_fd_sc_hd__*_2 sky130_fd_sc_hd__*_4 sky130_fd_sc_hd__*_8 \
+    sky130_fd_sc_hd__*_12 sky130_fd_sc_hd__*_16
+
+# clock tree: none. The clock gate drives its twenty loads across the core
+# directly, within the slew limits at both corners, and a tree buffer would
+# switch at every clock in every transistor bench. Naming the port net, whose
+# only load is the gate, leaves CTS nothing to build.
+export CTS_ARGS = -clk_nets clk
 
 # The ports are short nets inside the macro, so port buffers would only add
 # devices to every transistor bench that simulates the routed netlist; the
