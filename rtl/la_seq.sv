@@ -11,7 +11,6 @@ module la_seq (
 );
 
     localparam int FastClocks = 16;
-    localparam int ReadyDelay = 2;
 
     logic gated_clk;
     logic reset_n;
@@ -56,10 +55,12 @@ module la_seq (
         else if (restart) settled <= 1'b0;
         else if (sync[1] && count == FastClocks - 1) settled <= 1'b1;
 
+    // settled rises with the count at zero, so the first count with bit 0
+    // set raises ready two clocks after fast falls
     always_ff @(posedge gated_clk or negedge reset_n)
         if (!reset_n) ready <= 1'b0;
         else if (restart) ready <= 1'b0;
-        else if (settled && count == ReadyDelay - 1) ready <= 1'b1;
+        else if (settled && count[0]) ready <= 1'b1;
 
     assign fast = !settled;
 
@@ -67,7 +68,8 @@ module la_seq (
     assign setting = {trim, rate};
 
     // The first stage needs no reset. The clock runs whenever en is high, so
-    // it is refreshed at the two edges before sync[1] lets a restart through.
+    // after a release it has been refreshed by the time the copies load from
+    // it or the change flag is read.
     always_ff @(posedge gated_clk)
         setting_first <= setting;
 
