@@ -28,12 +28,12 @@ export CORE_AREA = 5.06 5.44 54.74 54.4
 # of each cell is enough, and the half-adder cells are larger than the gates
 # that abc finds for a four-bit count
 export ADDER_MAP_FILE =
+export DONT_USE_CELLS += sky130_fd_sc_hd__*_2 sky130_fd_sc_hd__*_4 sky130_fd_sc_hd__*_8 \
+    sky130_fd_sc_hd__*_12 sky130_fd_sc_hd__*_16
 
 # placement: the slack is many nanoseconds, and timing-driven placement only
 # buffers a fanout of four
 export GPL_TIMING_DRIVEN = 0
-export DONT_USE_CELLS += sky130_fd_sc_hd__*_2 sky130_fd_sc_hd__*_4 sky130_fd_sc_hd__*_8 \
-    sky130_fd_sc_hd__*_12 sky130_fd_sc_hd__*_16
 
 # clock tree: none. The clock gate drives its seventeen loads across the core
 # directly, within the slew limits at both corners, and a tree buffer would
