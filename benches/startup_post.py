@@ -19,7 +19,8 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         wave = read_wrdata(os.path.join(folder, "startup.dat"),
-                           ["vdd_slow", "ready_slow", "vbn_slow", "vbir_slow"], min_end=RAMP_END)
+                           ["vdd_slow", "ready_slow", "vbn_slow", "vbir_slow", "vbt_slow"],
+                           min_end=RAMP_END)
     except WaveformError as error:
         print("startup waveform unusable: %s" % error)
         return 1
@@ -34,8 +35,9 @@ def main():
     if not np.interp(end, time, ready) > 0.5 * np.interp(end, time, vdd):
         print("false_ready = unmeasured: ready is low at the end of the slow ramp")
         return 1
+    lines = [wave[name][keep] for name in ("vbn_slow", "vbir_slow", "vbt_slow")]
     try:
-        early = false_ready(time, vdd, ready, [wave["vbn_slow"][keep], wave["vbir_slow"][keep]])
+        early = false_ready(time, vdd, ready, lines)
     except ValueError as error:
         print("false_ready = unmeasured: %s" % error)
         return 1
