@@ -68,18 +68,18 @@ C {devices/lab_pin.sym} 1060 550 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 520 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {5 units, off in the low range} 1080 560 0 0 0.2 0.2 {}
 T {half sinks' gate: on vbt at 2.5 Gb/s, on vss in the low range} 0 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MGN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=MGN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l109 sig_type=std_logic lab=vbt}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l110 sig_type=std_logic lab=rate_q}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l111 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {minimum, no dc current} 40 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 780 0 0 {name=MGP W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lvt, 1 um, conducts at vbt of 0.9 V} 40 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 780 0 0 {name=MGP W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l113 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 240 780 0 0 {name=l114 sig_type=std_logic lab=rate_b}
 C {devices/lab_pin.sym} 280 810 0 0 {name=l115 sig_type=std_logic lab=vbt}
 C {devices/lab_pin.sym} 280 780 0 0 {name=l116 sig_type=std_logic lab=vdd}
-T {minimum, passes vbt at low vdd} 300 820 0 0 0.2 0.2 {}
+T {lvt, passes vbt near vdd} 300 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 780 0 0 {name=MGD W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 750 0 0 {name=l117 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 500 780 0 0 {name=l118 sig_type=std_logic lab=rate_b}
