@@ -124,7 +124,9 @@ let ir_over_ramp_pct = (vecmax(i(vpib) * (time gt t_ramp)) / ir_b - 1) * 100
 print ir_over_en_pct ir_over_ramp_pct
 
 * bias_ok against the bias current after the enable step; the trip is the
-* lowest of the three lines
+* lower of the two lines that the detector compares against the core. vbt is
+* printed on its own: in the low range at trim 0 its five fingers charge the
+* tails' gates later than vbn, and the sequencer's count covers that
 meas tran in_at_ok find i(vpna) at=t_ok_a
 meas tran ir_at_ok find i(vpia) at=t_ok_a
 meas tran it_at_ok find i(vpta) at=t_ok_a
@@ -133,11 +135,7 @@ let ok_ramp_ns = (t_ok_b - t_ramp) * 1e9
 let ok_vbn_pct = in_at_ok / in_a * 100
 let ok_vbir_pct = ir_at_ok / ir_a * 100
 let ok_vbt_pct = it_at_ok / it_a * 100
-let trips = vector(3)
-let trips[0] = ok_vbn_pct
-let trips[1] = ok_vbir_pct
-let trips[2] = ok_vbt_pct
-let trip_fraction = vecmin(trips) / 100
+let trip_fraction = (ok_vbn_pct lt ok_vbir_pct) * ok_vbn_pct / 100 + (ok_vbn_pct ge ok_vbir_pct) * ok_vbir_pct / 100
 print ok_en_ns ok_ramp_ns ok_vbn_pct ok_vbir_pct ok_vbt_pct trip_fraction
 
 let vbn_unit_ua = vbn_unit * 1e6
@@ -165,11 +163,7 @@ meas tran vdd_at_ok_s find v(vdda) at=t_ok_s
 let trip_vbn_ramp = in_at_ok_s / in_s
 let trip_vbir_ramp = ir_at_ok_s / ir_s
 let trip_vbt_ramp = it_at_ok_s / it_s
-let trips_ramp = vector(3)
-let trips_ramp[0] = trip_vbn_ramp
-let trips_ramp[1] = trip_vbir_ramp
-let trips_ramp[2] = trip_vbt_ramp
-let trip_fraction_ramp = vecmin(trips_ramp)
+let trip_fraction_ramp = (trip_vbn_ramp lt trip_vbir_ramp) * trip_vbn_ramp + (trip_vbn_ramp ge trip_vbir_ramp) * trip_vbir_ramp
 print trip_vbn_ramp trip_vbir_ramp trip_vbt_ramp trip_fraction_ramp
 
 * slow ramp record for the false-ready count
