@@ -217,3 +217,41 @@ A first attempt lowered the corner with a 10 MOhm poly segment in series with ea
 ## A behavioural source with parameters
 
 The link and power benches first chose the data pattern of the selected range with one behavioural source, `v = {rate} * v(data) + {1 - rate} * v(data_low)`. Its node read 1 V at the operating point with both patterns at 0 V, so the chain's input carried a 40 mV step before any data and the output limited at +0.47 V for the whole run (link bench at tt, 62 errors in 254 bits). Two linear controlled sources in series, with gains rate and 1 - rate, give 0 V at rest.
+
+## Load switch capacitance from the model
+
+The load switches were first sized from the model's 0.4 fF per um of off capacitance. Extracted, the input stage's off switch carried 32 fF, because its full metal1 stripes coupled 11 fF to the vdd sources beside them, and the pole of the switched segment fell to 3.7 GHz at tt against the 4 GHz that the low range needs. The switches are now drawn with local-interconnect stripes, metal1 only at the straps, and sized from the extracted capacitance for 4.2 GHz at ss_hot. The switched segments were first shortened by the schematic's on-resistance, 3750 ohm um over (W - 1.5 um). The extracted switches are 10 to 20% lower, 3500 ohm um over W, which left the 2.5 Gb/s loads 0.8 to 1.8% low, so the segments are now shortened by the extracted value.
+
+| Stage | 2R (ohm) | Switch W (um) | Ron tt / ss_hot (ohm) | Switched segment (ohm) | C_off tt / ss_hot (fF) | Pole tt / ss_cold / ss_hot / ff_cold (GHz) |
+|---|---|---|---|---|---|---|
+| xin | 700 | 43.2 | 79.3 / 100.7 | 619 | 24.5 / 25.5 | 4.92 / 4.37 / 4.11 / 6.08 |
+| xs1 | 833 | 34.1 | 102.3 / 130.1 | 730 | 20.5 / 21.4 | 4.96 / 4.41 / 4.14 / 6.13 |
+| xs2 | 1041 | 24.5 | 144.0 / 183.5 | 897 | 16.5 / 17.1 | 4.99 / 4.44 / 4.16 / 6.17 |
+| xs3 | 1301 | 17.3 | 202.6 / 257.8 | 1098 | 11.9 / 12.4 | 5.56 / 4.94 / 4.62 / 6.90 |
+| xs4 | 2022 | 11.2 | 317.4 / 404.0 | 1707 | 8.4 / 8.7 | 5.07 / 4.56 / 4.28 / 6.20 |
+
+Ron is the drop across the switch over its branch current at the operating point of the ac bench. C_off and the pole are from the head net's extracted capacitances with the switch off, its drain held at vdd - 0.35 V, and the pole is 1/(2 pi (R_fixed + R_switched) C_off). At tt each switched branch is within 0.3% of 2R. The resistance of the bare local-interconnect stripes is not in the capacitance-only extraction, and adds an estimated 10% to each switch's on-resistance, or about 0.5% to the 2.5 Gb/s loads.
+
+## Switch placement in the NIC
+
+Half of each NIC tail is switched at its gate: a pass gate takes vbn to the switched half's gate at 2.5 Gb/s and a pull-down holds it at vss in the low range, with a local inverter because la_nic receives only rate_q. A switch in the tail's source needed 50 to 100 um of width to hold its degeneration under 1 to 2%. The gate switch keeps the current exact, costs no headroom and adds nothing on the source nodes. The NIC resistor's switched segment is split in two with its lvt switch between them, so that both source nodes see the same parasitic.
+
+## Layout of the switch rows
+
+With L = 0.15 um and twelve fingers, the kit's generator puts gate pads at both ends of each load switch, so the switches' sources could not drop to their tap. They reach the vdd rail through a metal2 strap instead. The two NIC resistor lines, first 2.1 um apart, left a 0.83 um gap in the resistor implant, which Magic fills and KLayout then flagged as an implant strip under its 1.27 um minimum width. The lines are now 2.6 um apart.
+
+## Rails with the switch rows
+
+The chain is now 117.2 um wide and about 77 um tall (9172 um²). Scaled from the printed rail resistances and the currents of the rail table, the worst vss drop is about 2.42 mV at ss_hot and 2.83 mV at ff_cold, under 3 mV, and the switched branches' wiring drops 1.1 to 1.3 mV at under 1.1 mA/um. These are scaled figures, not a simulation. `make layout-drop` at ss_hot gives 40.83 dB and 2.403 GHz with capacitance only and 38.84 dB and 1.831 GHz with wire resistance too, against 40.32 dB and 2.43 GHz, and 37.43 dB and 1.88 GHz, before the switches.
+
+## Setting registers in synthesis
+
+The slang front end rejects a register with both an asynchronous set and an asynchronous clear, which the copies of rate and trim need in order to follow their pins in reset with no clock. The copies are kit scan flops with both, instantiated in the RTL, whose scan multiplexer serves as the load select, and the RTL is simulated on the kit's functional models.
+
+## The routed sequencer in the transient benches
+
+The first routed sequencer held 73 cells and 1192 transistors, about 4500 of the 9500 circuit equations of the link bench, and a link run at tt took about 730 s against 187 s with the 23-cell synthesised netlist of before. Twelve set-and-clear registers made most of it. The synchroniser's first stage now uses plain registers, which the running clock refreshes before anything reads them after a release, the copies serve as its second stage, and one change flag carries the restart. The flow no longer builds a clock tree below the gate, which drives all 17 registers directly with 0.81 ns of slew at ss and -40 C, and it maps to the smallest drive of each cell with no half adders. The routed block is now 51 cells and 750 transistors, and the sequencer alone simulates in 29.8 s against 60.9 s over 1.26 us. With the copies loaded from the first stage, two pin changes in a row restart the count once instead of twice, and the reference model follows that.
+
+## Routed netlist in SPICE
+
+OpenROAD's 6_final.v leaves out tap and fill cells and writes the ports in alphabetical order. flow/run_flow.py writes the netlist again from 6_final.odb, and flow/spice_netlist.py takes the port order explicitly, checks each cell's pins against the kit's .subckt lines, and lists the cells with no devices in a comment. It first read the kit's cell list without its continuation lines, so the scan flop lost its Q_N pin and ngspice stopped on an unknown subcircuit; the reader now joins continuation lines, and a test covers it. check_setup also flagged the setting synchroniser's first stages and the clock gate's GATE pin as unconstrained, although a maximum delay bounded them, so the four control inputs now have an input delay of 0 against clk.
