@@ -255,3 +255,25 @@ The first routed sequencer held 73 cells and 1192 transistors, about 4500 of the
 ## Routed netlist in SPICE
 
 OpenROAD's 6_final.v leaves out tap and fill cells and writes the ports in alphabetical order. flow/run_flow.py writes the netlist again from 6_final.odb, and flow/spice_netlist.py takes the port order explicitly, checks each cell's pins against the kit's .subckt lines, and lists the cells with no devices in a comment. It first read the kit's cell list without its continuation lines, so the scan flop lost its Q_N pin and ngspice stopped on an unknown subcircuit; the reader now joins continuation lines, and a test covers it. check_setup also flagged the setting synchroniser's first stages and the clock gate's GATE pin as unconstrained, although a maximum delay bounded them, so the four control inputs now have an input delay of 0 against clk.
+
+## The trimmed line in la_bias
+
+The first trim switched each copy of the core's mirror with a pfet in series with its drain. With its source near 1.1 V and its body on vdd, that pfet dropped 180 to 280 mV, and vbt at 2.5 Gb/s fell 0.7 to 1.8% below vbn. Each copy is now switched at its gate, by a pass gate to vp or a pull-up to vdd, which gives it exactly the core's V_GS. Minimum standard-threshold pass gates barely conducted with vp at 0.65 to 0.9 V at ss_cold, so vbt lagged vbn by 86 ns and bias settling read 490 ns. The pass gates, and the gate switch of the buffer's half sinks, are lvt devices of 1 um.
+
+The vbt line first added 156 um² of gate on vp, and the start-up kick, held near 14 uA at ss_cold, then took 250 ns to pull vp down, so the bias settled in 399 ns against the bias_startup row's 300 ns. Doubling the kick devices gained only 30 ns. vbn and vbt are now each two core units, 18 fingers of 2.075 um at L = 2, on diodes of half their old width, which gives the same unit current at tt with half the gate, and bias settling is 280 ns at ss_cold. vbt takes 5 fingers always, 1, 2 and 4 by the trim bits and 6 more at 2.5 Gb/s, so f = (5 + code)/18 (trim bench: 0.28 to 0.67, steps of at most 0.057).
+
+The net of one trim bit's enable first shared its name with an inner node of the detector's NOR, so xschem joined them and bias_ok sat at 0.44 V in the low range. The switch nets now have names of their own.
+
+Doubling the replica resistance of the vbir servo alone moved the servo's output by about 0.12 V, and with a first-stage gain of about 8 that left an I·R error of +10.7% and 5% of overshoot at ff_cold in the low range. Half of the servo's replica pfet and of its vbir mirror are switched off in the low range as well, so its output and loop gain stay as at 2.5 Gb/s, and the error is +4.45% with 0.04% of overshoot (startup bench at rate 0).
+
+## Wake-up at code 7
+
+At code 7 in the low range the wake bench's output offset at the rise of bias_ok lies within 8 to 10 mV of its final value, so the 10% band that defines settling is under 1 mV wide, and the clock-period mean leaves it after ready has risen. The wake figure then follows settling: 704 ns at tt and 495 ns at ff_cold against 460 ns at code 4, within the low_wake row's 1000 ns (sign-off run of the working tree at fbf75b1, where the wake bench prints unsettled_at_ready = 1 for those two runs). The wake_order row is held at 2.5 Gb/s only. Halving the width of the fast-settle pfets of the low range, to cut their charge at release, left the tt case unchanged (705 ns), so it was not kept.
+
+## Noise integration in the model bench
+
+The model bench checks its own integral of the input-referred noise density against ngspice's total, within 2%. In the low range the density rises steeply toward 2 GHz, and at 20 points a decade ngspice's total read 7% above the model's, which stopped the model_loop runs of the low range. The model's integral was the same at 20, 40 and 100 points a decade, while ngspice's fell toward it (1.99, 1.92 and 1.88 against 1.86 x 10^-4 V at tt, code 7). At 400 points a decade the two agree within 0.6% at ss_hot and code 0, the worst case.
+
+## CI time with the routed sequencer
+
+The sign-off run of the working tree at fbf75b1 took 76 minutes, with the helpers' own runs sharing the machine. Its link runs took 860 to 990 s at 2.5 Gb/s and about 420 s in the low range, its wake runs several hundred seconds, and wake_change, with three macros over 2.8 us, the longest of all. Three causes add up: the low range doubles the whole-circuit transient runs, wake runs at three codes, and every whole-circuit bench now simulates the routed sequencer, which even at 750 transistors is about as large in the matrix as the analog core. CI no longer meets its 30-minute aim. A link run with 20 ps steps in the data window at 2.5 Gb/s took two thirds of the time of one with 10 ps steps but moved the jitter by 0.36 ps (1.58 against 1.22 ps at tt), so the 10 ps steps were kept.
