@@ -447,7 +447,8 @@ run's waveforms included, with five short decks at tt and ss_hot.
      - serious
      - la_seq gates its own clock with en through the kit's clock-gate cell,
        so that no register or tree buffer switches while en is low.
-     - Project row power_down_clocked at tt in both ranges.
+     - Project row power_down_clocked at tt in both ranges: 0.32 uA in
+       each (@RUN@).
    * - SM-2
      - The benches simulated the synthesised netlist of 23 cells, while the
        routed block holds 34 with its clock tree and buffers, and nothing tied
@@ -472,7 +473,8 @@ run's waveforms included, with five short decks at tt and ss_hot.
      - moderate
      - Four 18 um units in a common-centroid group with their bottom plates
        alternating between the two filter nodes.
-     - The loop, wake and offset rows; the block's LVS once it is drawn.
+     - The loop, wake and offset rows, all met in @RUN@; the block's LVS
+       once it is drawn.
 
 
 Review of the low-rate range
@@ -498,8 +500,9 @@ existing design, and its cases were worked by hand from the design's files.
      - A new line, vbt, takes the trim from binary-weighted copies of the
        core's mirror. vbn keeps its full current in both ranges and feeds
        the detector and the NIC tails.
-     - Project rows low_wake at trim 0, 4 and 7 and rate_change, and the
-       startup bench's trip fraction at rate 0.
+     - Project rows low_wake at trim 0, 4 and 7 (442 to 704 ns) and
+       rate_change (490 ns), in @RUN@, and the startup bench's trip
+       fraction at rate 0.
    * - LR-2
      - With the switches on the pins, a rate step raises the input stage's
        gain while the correction voltage holds, so 1.46 mV of input offset
@@ -520,16 +523,17 @@ existing design, and its cases were worked by hand from the design's files.
      - Each switch is sized for a pole of its off capacitance with the
        switched segment at or above 4 GHz after extraction, and the
        switched segment is shortened by its on-resistance.
-     - Project rows low_bandwidth and la_chain's chain_bandwidth_low on the
-       drawn chain, and the 2.5 Gb/s bandwidth rows with the switches in
-       place.
+     - Project rows low_bandwidth (1.074 GHz at ss_hot, the least) and
+       la_chain's chain_bandwidth_low on the drawn chain, and the 2.5 Gb/s
+       bandwidth rows with the switches in place (2.229 GHz at ss_hot), in
+       @RUN@.
    * - LR-4
      - The plan's power sum was 7.02 mW, over the 7 mW row, and a code 4
        at 0.53 gave 7.15 to 7.3 mW.
      - serious
      - The buffer's sinks move to vbt with half of each switched off, so
        the buffer carries f/2.
-     - Project row low_power_active.
+     - Project row low_power_active: 6.76 mW at tt (@RUN@).
    * - LR-5
      - The NIC's return ratio scales as 2 sqrt(f), 0.95 to 1.0 at code 7.
        The offset loop's gain spans about 12 to 1 over codes and corners, so
@@ -540,6 +544,7 @@ existing design, and its cases were worked by hand from the design's files.
        loop's tails stay on vbn, a switched shunt cuts the gain after its
        filter in the low range for the corner at code 7 and ff_cold, and
        fast settle there keeps half the resistance it keeps at 2.5 Gb/s.
-     - Project rows low_nic_loop_gain, low_nic_latch and low_loop_margin
-       at trim 0 and 7, and low_wake and low_loop_corner at trim 0, 4
-       and 7.
+     - Project rows low_nic_loop_gain (at most 0.59), low_nic_latch and
+       low_loop_margin (at least 85.6 deg) at trim 0 and 7, and low_wake
+       and low_loop_corner (at most 0.39 MHz) at trim 0, 4 and 7, in
+       @RUN@.

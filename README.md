@@ -98,7 +98,7 @@ Run time of each bench in that run, from its run folders' file times:
 | sequencer | 1 | 4 | 4 |
 <!-- end of results -->
 
-The crossings of process, supply, temperature and passives that CI leaves out are in doc/crossings.md (`make crossings`).
+The crossings of process, supply, temperature and passives that CI leaves out are in doc/crossings.md (`make crossings`). They were run before the 1.25 Gb/s range was added and have not been run again since.
 
 ## The 1.25 Gb/s range
 

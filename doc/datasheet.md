@@ -110,7 +110,7 @@ The Python model is fitted at each corner to block simulations of the extracted 
 
 ## Power-down and wake-up
 
-With en low every tail and bias current is off, the stage loads pull the follower gates to vdd and pfet pull-ups pull both outputs to vdd, so no follower conducts and the CDR sees both inputs high. The sequencer is held in reset and ready is low. The clock may be stopped.
+With en low every tail and bias current is off, the stage loads pull the follower gates to vdd and pfet pull-ups pull both outputs to vdd, so no follower conducts and the CDR sees both inputs high. The sequencer is held in reset, ready is low, and its clock is gated by en inside the macro through the kit's clock-gate cell, so the clock may run or stop. The power_down and power_down_clocked rows give the supply current in each case.
 
 When en rises, the bias starts within the bias_startup row's time, bias_ok rises once the constant-gm current has passed its trip, and the sequencer releases its reset through a two-register synchroniser. It then holds the offset loop in fast settle (fast high) for 16 clocks and raises ready 2 clocks after fast falls. ready therefore rises on the 20th rising clock edge after bias_ok, and the wake row gives the time from en to ready with the output offset settled within 10%.
 
@@ -134,23 +134,34 @@ bias_ok is held low by a weak keeper at any supply below its trip, and a weak cl
 
 ## Offset cancellation
 
-The loop senses the swing stage's outputs through an RC low-pass (2.4 MOhm a side and 2.6 pF of MIM across the two sides, after 167 kOhm that stays in fast settle) and a gain stage, and a feedback pair injects the correction at the input stage's loads. In fast settle the 2.4 MOhm is shorted and the loop settles about fifteen times faster (loop bench: unity-gain frequency 0.46 to 0.93 MHz in normal mode and 6.7 to 13.8 MHz in fast settle). The residual input offset with no data is the offset row's figure. In normal mode the closed loop's low-frequency corner is 0.45 to 0.92 MHz over the four corners (loop_corner row, from the model's fit of the loop, and the loop bench's figures above, both in the clean-clone CI run of commit e2e4b4a), so a run of seven equal bits droops by under 2%.
+The loop senses the swing stage's outputs through an RC low-pass and a gain stage, and a feedback pair on the full vbn line injects the correction at the input stage's loads. The low-pass is 2.57 MOhm a side and 2.6 pF of MIM across the two sides, drawn as four 18 um units with their bottom plates alternating between the two sides. In fast settle all but 42 kOhm of each side is shorted at 2.5 Gb/s, and all but 21 kOhm in the 1.25 Gb/s range. In the 1.25 Gb/s range a switched 450 ohm shunt across the gain stage's loads cuts the loop gain, because the chain's gain is higher there. The loop bench gives a unity-gain frequency of 0.50 to 0.94 MHz in normal mode and 25 to 49 MHz in fast settle at 2.5 Gb/s, and 0.054 MHz (code 0, ss_cold) to 0.38 MHz (code 7, ff_cold) in normal mode and 3.9 to 31 MHz in fast settle in the 1.25 Gb/s range, with at least 84 degrees of phase margin everywhere. The model's low-frequency corner of the closed loop is the loop_corner and low_loop_corner rows' figure, so that a run of seven equal bits droops by under 2% in either range. The residual input offset with no data is the offset and low_offset rows' figure.
 
 Under limiting data the loop sees only the timing of the crossings, and it nulls the mean of the limited output. PRBS7's one-bit imbalance and mismatch of the limited levels shift that mean, so the loop settles to a residual input offset of several millivolts (offset_data row, not met). What the CDR sees of it is the duty cycle and jitter of the settled output, which the model's long record gives (model_record rows).
+
+## The 1.25 Gb/s range
+
+With rate low every stage load doubles and the tails of the input stage, the first three NIC stages and the buffer's sinks take a fraction f of their 2.5 Gb/s current from the trimmed line, vbt, set by trim. The NIC tails stay at half their 2.5 Gb/s current whatever the code, and the swing stage's constant-I·R tail halves because its servo's replica resistance doubles. The bias core, the detector and start-up are those of the 2.5 Gb/s range. The fraction f at each code, the vbt unit current over its 2.5 Gb/s value from the trim bench, is:
+
+@TRIM_TABLE@
+
+A change of rate or trim while the macro runs lowers ready, holds the loop in fast settle and moves the range switches one clock later, and ready rises again after the normal count (rate_change row). Gain, bandwidth, power and jitter at each code are a later make target and are not in this datasheet yet.
 
 ## Layout
 
 ![la_chain layout](la_chain_layout.png)
 
-The NIC chain, `la_chain`, is drawn by a Magic Tcl script with common-centroid input and NIC pairs with dummies and loads drawn as two segments a side (R1 R2 R2 R1 between dummies), and passes DRC and LVS (`signoff run signoff/la_chain.toml`). Edge rails with metal4 pins at both ends and metal4 straps over every column hold the drop to the farthest device under 3 mV at ss_hot and ff_cold. The figures in this datasheet use its capacitance-only extraction. With wire resistance extracted as well, the chain alone gives 37.4 dB and 1.88 GHz at ss_hot against 40.3 dB and 2.43 GHz with capacitance only (`make layout-drop`). Part of that gap comes from the lumped terminal resistances of the extraction (see the design notes). The buffer, the offset loop, the bias and the sequencer are not drawn yet.
+The NIC chain, `la_chain`, is drawn by a Magic Tcl script with common-centroid input and NIC pairs with dummies and loads drawn as two segments a side (R1 R2 R2 R1 between dummies), with a row of load switches over the vdd rail and a row of NIC switches, and passes DRC and LVS (`signoff run signoff/la_chain.toml`). Rails with metal4 pins at both ends and metal4 straps over every column hold the drop to the farthest device under 3 mV at ss_hot and ff_cold. The figures in this datasheet use its capacitance-only extraction. With wire resistance extracted as well, the chain alone at 2.5 Gb/s gives 38.84 dB and 1.831 GHz at ss_hot against 40.83 dB and 2.403 GHz with capacitance only (`make layout-drop`, run on the chain with its switches). Part of that gap comes from the lumped terminal resistances of the extraction (see the design notes). The buffer, the offset loop, the bias and the sequencer are not drawn yet.
 
 ## Limitations
 
-The following rows are not met in the clean-clone CI run of commit e2e4b4a and are listed in `signoff/pending`:
+The following rows are not met in @RUN@ and are listed in `signoff/pending`:
 
-- offset_data and record_offset: under limiting data the offset loop nulls the mean of the limited output, so the residual input offset is several millivolts (up to 9.7 mV at 300 mVppd). No loop gain meets the 1.5 mV row. The jitter that this residual causes in the model's long record (record_jitter) is within its 30 ps, at up to 24.6 ps at 40 mVppd (ss_hot).
+- offset_data and record_offset: under limiting data the offset loop nulls the mean of the limited output, so the residual input offset is several millivolts (up to 11.0 mV in offset_data at ss_hot). No loop gain meets the 1.5 mV row. The jitter that this residual causes in the model's long record (record_jitter) is within its 30 ps, at up to 29.6 ps (ss_hot), a margin of 0.4 ps.
 - false_ready_slow: on a 10 us supply ramp with en high, ready rises before the bias current is within 10% of its final value at tt, ss_hot and ff_cold. Hold en low until the supply is inside its range.
-- The crossings in doc/crossings.md: tail headroom at ss with resistors and capacitors low (-103 mV against 50 mV) and at ff, 1.62 V, 85 C with resistors low (36.5 mV), and false_ready_slow at all three crossings. The headroom attempts are in the design notes.
+- The model's rows of the 1.25 Gb/s range (model agreement and the long record's jitter) are not built yet; the model is fitted at 2.5 Gb/s only, and low_loop_corner is the one model row of that range.
+- The crossings in doc/crossings.md were run before the 1.25 Gb/s range was added and have not been rerun. They give tail headroom at ss with resistors and capacitors low (-103 mV against 50 mV) and at ff, 1.62 V, 85 C with resistors low (36.5 mV), and false_ready_slow at all three crossings. The headroom attempts are in the design notes.
+- At code 7 in the 1.25 Gb/s range the wake-up's output offset at bias_ok lies close to its final value, so the 10% settling band is under 1 mV, and ready rises before the offset is inside it for good at tt and ff_cold (see the design notes). The low_wake figure includes that settling and is within its row.
 - The figures use the chain's capacitance-only extraction. Its resistance extraction is run outside CI (`make layout-drop`, see Layout).
-- The noise stretch row is missed at three corners (292 uV at ss_hot).
+- The stretch rows: noise at 2.5 Gb/s is missed at three corners (286 uV at ss_hot), and the 1.25 Gb/s bandwidth of 1.1 GHz at ss_hot (1.074 GHz) and its noise of 150 uV at ss_hot (180 uV).
 - The sequencer's fast corner is timed with the kit's 1.95 V Liberty, the nearest to 1.98 V.
+- CI takes about an hour on 8 cores, over its 30-minute aim, mostly in the whole-circuit transient benches with the routed sequencer (see the design notes).

@@ -210,9 +210,9 @@ The row at this crossing needs tails whose overdrive does not grow with 1/(mu R)
 
 ## Offset loop gain over the trim codes
 
-With the offset loop's two tails on the trimmed line, the loop bench gave a loop gain of 2.2 at code 0 and ss_cold and 65 at code 7 and ss_hot in the low range (`signoff sim signoff/nic_la.toml loop --at rate=0`, trim 0 and 7). The chain's gain rises with f and both of the loop's own stages follow f as well, so the normal-mode corner at code 7 and ff_cold was 0.76 MHz against the low_loop_corner row's 0.5 MHz, while fast settle at code 0 and ss_cold had a time constant of 190 ns, too slow for the 16 clocks of fast settle. The loop's tails now sit on vbn, whose current the trim does not reach, so the loop gain spans the codes as the chain's gain alone does. A pfet, on only in the low range, shunts the gain stage after the filter with 450 ohm, and in fast settle in the low range two pfets in series short half of the 42 kOhm that fast settle keeps at 2.5 Gb/s. The loop bench then gives the normal-mode corner at code 7 and ff_cold under 0.5 MHz and fast-settle unity-gain frequencies of several MHz at code 0 and ss_cold, with phase margins over 83 degrees in both ranges.
+With the offset loop's two tails on the trimmed line, the loop bench gave a loop gain of 2.2 at code 0 and ss_cold and 65 at code 7 and ss_hot in the low range (`signoff sim signoff/nic_la.toml loop --at rate=0`, trim 0 and 7). The chain's gain rises with f and both of the loop's own stages follow f as well, so the normal-mode corner at code 7 and ff_cold was 0.76 MHz against the low_loop_corner row's 0.5 MHz, while fast settle at code 0 and ss_cold had a time constant of 190 ns, too slow for the 16 clocks of fast settle. The loop's tails now sit on vbn, whose current the trim does not reach, so the loop gain spans the codes as the chain's gain alone does. A pfet, on only in the low range, shunts the gain stage after the filter with 450 ohm, and in fast settle in the low range two pfets in series short half of the 42 kOhm that fast settle keeps at 2.5 Gb/s. The loop bench then gives a normal-mode unity-gain frequency of 0.38 MHz at code 7 and ff_cold (the model's corner, the low_loop_corner row, is 0.39 MHz there) and a fast-settle unity-gain frequency of 3.9 MHz at code 0 and ss_cold, with phase margins of at least 84 degrees in both ranges (sign-off run of the working tree at fbf75b1).
 
-A first attempt lowered the corner with a 10 MOhm poly segment in series with each side of the filter, shorted at 2.5 Gb/s. About 0.4 pF of distributed capacitance along each 10 mm segment put a pole below the loop's unity-gain frequency, and the phase margin fell to 55 to 62 degrees, so it was replaced by the shunt. The fast-settle resistance kept in both ranges fell from 167 to 42 kOhm at the same time, which raises the fast-settle unity-gain frequency at 2.5 Gb/s to 23 to 47 MHz with 85 degrees of margin.
+A first attempt lowered the corner with a 10 MOhm poly segment in series with each side of the filter, shorted at 2.5 Gb/s. About 0.4 pF of distributed capacitance along each 10 mm segment put a pole below the loop's unity-gain frequency, and the phase margin fell to 55 to 62 degrees, so it was replaced by the shunt. The fast-settle resistance kept in both ranges fell from 167 to 42 kOhm at the same time, which raises the fast-settle unity-gain frequency at 2.5 Gb/s to 25 to 49 MHz with at least 84 degrees of margin (loop bench, sign-off run of the working tree at fbf75b1).
 
 ## A behavioural source with parameters
 
@@ -276,4 +276,8 @@ The model bench checks its own integral of the input-referred noise density agai
 
 ## CI time with the routed sequencer
 
-The sign-off run of the working tree at fbf75b1 took 76 minutes, with the helpers' own runs sharing the machine. Its link runs took 860 to 990 s at 2.5 Gb/s and about 420 s in the low range, its wake runs several hundred seconds, and wake_change, with three macros over 2.8 us, the longest of all. Three causes add up: the low range doubles the whole-circuit transient runs, wake runs at three codes, and every whole-circuit bench now simulates the routed sequencer, which even at 750 transistors is about as large in the matrix as the analog core. CI no longer meets its 30-minute aim. A link run with 20 ps steps in the data window at 2.5 Gb/s took two thirds of the time of one with 10 ps steps but moved the jitter by 0.36 ps (1.58 against 1.22 ps at tt), so the 10 ps steps were kept.
+The sign-off run of the working tree at fbf75b1 took 76 minutes, with the helpers' own runs sharing the machine. Its link runs took 860 to 990 s at 2.5 Gb/s and about 420 s in the low range, its wake runs several hundred seconds, and wake_change, with three macros over 2.8 us, the longest of all. Three causes add up: the low range doubles the whole-circuit transient runs, wake runs at three codes, and every whole-circuit bench now simulates the routed sequencer, which even at 750 transistors is about as large in the matrix as the analog core. CI no longer meets its 30-minute aim. A link run with 20 ps steps in the data window at 2.5 Gb/s took about 70% of the time of one with 10 ps steps but moved the jitter by 0.36 ps (1.58 against 1.22 ps at tt), so the 10 ps steps were kept.
+
+## Range pins in the benches
+
+Each bench takes the parameters rate and trim and ties the range inputs through kit tie cells. The tie cells were first chosen with ngspice's `.if` on the parameters, and every run then stopped on dozens of undefined kit parameters (the resistors' and capacitors' parameter sets). Each input is now wired to the high or the low output of its own tie cell by a 1 ohm link, with the link not taken at 1 Tohm, in one subcircuit, `range_ties`, that every bench uses.
