@@ -99,7 +99,7 @@ def read_blocks(folder):
     ac_names = [node + part for node in NODES for part in ("_re", "_im")] + ["cin"]
     return {
         "ac": read_table(folder / "ac.dat", ac_names, "frequency", first=10e6, last=100e9, rows=161),
-        "noise": read_table(folder / "noise.dat", ["in_density"], "frequency", first=NOISE_START, rows=1321),
+        "noise": read_table(folder / "noise.dat", ["in_density"], "frequency", first=NOISE_START, rows=661),
         "loop": read_table(folder / "loop.dat", ["ratio_re", "ratio_im"], "frequency", first=1.0, last=1e10, rows=201),
         "sweep": read_wrdata(folder / "sweep.dat", SWEPT + ["gate"], min_end=GATE_SWEEP[1]),
         "blocks": read_printed(folder / "blocks.log", ["out_mv", "in_total"]),

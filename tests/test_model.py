@@ -232,7 +232,7 @@ def results(tmp_path):
     frequency = np.logspace(7, 11, 161)
     names = [node + part for node in bench.NODES for part in ("_re", "_im")] + ["cin"]
     write_table(tmp_path / "ac.dat", "frequency", names, frequency, [np.ones_like(frequency)] * len(names))
-    noise = np.logspace(6, 6 + 1320 / 400, 1321)
+    noise = np.logspace(6, 6 + 660 / 200, 661)
     write_table(tmp_path / "noise.dat", "frequency", ["in_density"], noise, [np.full_like(noise, 2e-8)])
     loop = np.logspace(0, 10, 201)
     write_table(tmp_path / "loop.dat", "frequency", ["ratio_re", "ratio_im"], loop, [np.ones_like(loop)] * 2)

@@ -57,7 +57,7 @@ let cin = real(imag(i(vsensep) / v(inp)) / (2 * pi * frequency))
 wrdata ac.dat in_re in_im fb_re fb_im s1_re s1_im s2_re s2_im s3_re s3_im s4_re s4_im out_re out_im cin
 
 * input-referred noise, tia resistors noiseless
-noise v(outp,outn) vdata dec 400 1e6 2e9
+noise v(outp,outn) vdata dec 200 1e6 2e9
 setplot noise1
 let in_density = inoise_spectrum
 wrdata noise.dat in_density

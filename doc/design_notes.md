@@ -281,3 +281,5 @@ The sign-off run of the working tree at fbf75b1 took 76 minutes, with the helper
 ## Range pins in the benches
 
 Each bench takes the parameters rate and trim and ties the range inputs through kit tie cells. The tie cells were first chosen with ngspice's `.if` on the parameters, and every run then stopped on dozens of undefined kit parameters (the resistors' and capacitors' parameter sets). Each input is now wired to the high or the low output of its own tie cell by a 1 ohm link, with the link not taken at 1 Tohm, in one subcircuit, `range_ties`, that every bench uses.
+
+At 400 points a decade ngspice's own total came out as NaN for one mismatch sample at ss_hot in the model_record bench (the clean-clone CI run of f9756e5), which stopped that run. The bench now integrates at 200 points a decade: for that sample ngspice's total is 0.09% from the model's, and at ss_hot and code 0 in the low range, the worst case seen, 1.2% (both from hand runs of the CI run's decks at 200 points a decade). The CI run of this change was not made here.
