@@ -448,7 +448,7 @@ run's waveforms included, with five short decks at tt and ss_hot.
      - la_seq gates its own clock with en through the kit's clock-gate cell,
        so that no register or tree buffer switches while en is low.
      - Project row power_down_clocked at tt in both ranges: 0.32 uA in
-       each (@RUN@).
+       each (the clean-clone CI run of f9756e5).
    * - SM-2
      - The benches simulated the synthesised netlist of 23 cells, while the
        routed block holds 34 with its clock tree and buffers, and nothing tied
@@ -473,7 +473,7 @@ run's waveforms included, with five short decks at tt and ss_hot.
      - moderate
      - Four 18 um units in a common-centroid group with their bottom plates
        alternating between the two filter nodes.
-     - The loop, wake and offset rows, all met in @RUN@; the block's LVS
+     - The loop, wake and offset rows, all met in the clean-clone CI run of f9756e5; the block's LVS
        once it is drawn.
 
 
@@ -501,7 +501,7 @@ existing design, and its cases were worked by hand from the design's files.
        core's mirror. vbn keeps its full current in both ranges and feeds
        the detector and the NIC tails.
      - Project rows low_wake at trim 0, 4 and 7 (442 to 704 ns) and
-       rate_change (490 ns), in @RUN@, and the startup bench's trip
+       rate_change (490 ns), in the clean-clone CI run of f9756e5, and the startup bench's trip
        fraction at rate 0.
    * - LR-2
      - With the switches on the pins, a rate step raises the input stage's
@@ -526,14 +526,14 @@ existing design, and its cases were worked by hand from the design's files.
      - Project rows low_bandwidth (1.074 GHz at ss_hot, the least) and
        la_chain's chain_bandwidth_low on the drawn chain, and the 2.5 Gb/s
        bandwidth rows with the switches in place (2.229 GHz at ss_hot), in
-       @RUN@.
+       the clean-clone CI run of f9756e5.
    * - LR-4
      - The plan's power sum was 7.02 mW, over the 7 mW row, and a code 4
        at 0.53 gave 7.15 to 7.3 mW.
      - serious
      - The buffer's sinks move to vbt with half of each switched off, so
        the buffer carries f/2.
-     - Project row low_power_active: 6.76 mW at tt (@RUN@).
+     - Project row low_power_active: 6.76 mW at tt (the clean-clone CI run of f9756e5).
    * - LR-5
      - The NIC's return ratio scales as 2 sqrt(f), 0.95 to 1.0 at code 7.
        The offset loop's gain spans about 12 to 1 over codes and corners, so
@@ -547,4 +547,4 @@ existing design, and its cases were worked by hand from the design's files.
      - Project rows low_nic_loop_gain (at most 0.59), low_nic_latch and
        low_loop_margin (at least 85.6 deg) at trim 0 and 7, and low_wake
        and low_loop_corner (at most 0.39 MHz) at trim 0, 4 and 7, in
-       @RUN@.
+       the clean-clone CI run of f9756e5.

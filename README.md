@@ -27,75 +27,117 @@ Every transistor figure below is simulated with the NIC chain extracted from its
 
 <!-- results: written by doc/results.py -->
 
-The table is from the clean-clone CI run of commit e2e4b4a, which took 719 s on 8 cores with an empty HOME: la_chain SIGNOFF PASS, nic_la SIGNOFF FAIL with 31 of 35 spec items passed, all four planted faults caught, 168 tests passed. Three of its four failures fall under pending rows (offset_data, false_ready_slow, record_offset). The fourth is the pending row record_jitter, under which nothing failed, so CI exited 1, and that row was then removed.
+The tables are from the clean-clone CI run of commit f9756e5, which took 4218 s on 8 cores with an empty HOME: la_chain SIGNOFF PASS, nic_la SIGNOFF FAIL with 50 of 54 spec items passed, all three planted faults of nic_la and the layout fault of la_chain caught, 202 tests passed, so CI exited 1. Two of its four failures fall under pending rows (offset_data, false_ready_slow). The other two, record_jitter and record_offset, are errors: one of their 40 model runs (ss_hot, sample 17) stopped because ngspice's noise total was NaN at 400 points a decade, so their ss_hot columns hold 19 samples. Commit 3e3cd5a integrates at 200 points a decade; its CI run was not made here. These tables are therefore not from a run that exited 0.
+
+2.5 Gb/s range:
 
 | Row | Condition | Limit | tt | ss_cold | ss_hot | ff_cold | Met |
 |---|---|---|---|---|---|---|---|
-| gain |  | ≥ 28 dB | 39.07 | 38.24 | 39.06 | 39.55 | yes |
-| bandwidth |  | ≥ 1.6 GHz | 2.579 | 2.277 | 2.223 | 2.836 | yes |
-| bandwidth_stretch (stretch) |  | ≥ 2.2 GHz | 2.579 | 2.277 | 2.223 | 2.836 | yes |
-| noise_stretch (stretch) |  | ≤ 200 uV | 243 | 212.3 | 292 | 199.1 | no |
-| jitter_40 | vin=0.04 | ≤ 30 ps | 1.099 | 2.509 | 2.543 | 1.026 | yes |
-| jitter_300 | vin=0.3 | ≤ 30 ps | 3.443 | 5.862 | 6.25 | 1.594 | yes |
-| swing_40 | vin=0.04 | ≥ 600 mV | 952.9 | 807.3 | 909.2 | 962.7 | yes |
-| swing_300 | vin=0.3 | ≥ 600 mV | 951.6 | 806 | 907.6 | 961.6 | yes |
+| gain |  | ≥ 28 dB | 39.22 | 39.09 | 39.45 | 39.59 | yes |
+| bandwidth |  | ≥ 1.6 GHz | 2.634 | 2.272 | 2.229 | 2.947 | yes |
+| bandwidth_stretch (stretch) |  | ≥ 2.2 GHz | 2.634 | 2.272 | 2.229 | 2.947 | yes |
+| noise_stretch (stretch) |  | ≤ 200 uV | 237.7 | 207.7 | 286 | 195 | no |
+| jitter_40 | vin=0.04 | ≤ 30 ps | 1.147 | 2.181 | 2.344 | 1.08 | yes |
+| jitter_300 | vin=0.3 | ≤ 30 ps | 3.195 | 5.438 | 5.798 | 1.471 | yes |
+| swing_40 | vin=0.04 | ≥ 600 mV | 946.6 | 815.9 | 909.7 | 955.1 | yes |
+| swing_300 | vin=0.3 | ≥ 600 mV | 945 | 814.2 | 907.7 | 953.9 | yes |
 | function_typical | vin=0.04 | ≤ 0 | 0 |  |  |  | yes |
 | function_typical | vin=0.3 | ≤ 0 | 0 |  |  |  | yes |
 | function | vin=0.04 | ≤ 0 | 0 | 0 | 0 | 0 | yes |
 | function | vin=0.3 | ≤ 0 | 0 | 0 | 0 | 0 | yes |
-| offset |  | ≤ 1.5 mV |  | 0.2707 (worst of 20 samples) | 0.2081 (worst of 20 samples) |  | yes |
-| wake |  | ≤ 1000 ns | 480.3 | 660.4 | 540.4 | 482 | yes |
-| power_active |  | ≤ 50 mW | 13.06 |  |  |  | yes |
-| power_down |  | ≤ 2 uA | 0.01007 |  |  |  | yes |
-| nic_loop_gain |  | ≤ 1 | 0.5878 | 0.5878 | 0.5908 | 0.5727 | yes |
+| offset |  | ≤ 1.5 mV |  | 0.2723 (worst of 20 samples) | 0.2152 (worst of 20 samples) |  | yes |
+| wake |  | ≤ 1000 ns | 480.5 | 660.9 | 540.8 | 462.2 | yes |
+| power_active |  | ≤ 50 mW | 13.09 |  |  |  | yes |
+| power_down |  | ≤ 2 uA | 0.01117 |  |  |  | yes |
+| nic_loop_gain |  | ≤ 1 | 0.5826 | 0.5832 | 0.5865 | 0.5674 | yes |
 | nic_latch |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
-| offset_loop_margin |  | ≥ 45 deg | 88.86 | 89.32 | 88.63 | 88.97 | yes |
-| bias_startup |  | ≤ 300 ns | 170.5 | 278 | 213.5 | 134.2 | yes |
-| model_jitter | vin=0.04 | ≤ 5 ps | 0.414 | 1.2 | 2.551 | 0.608 | yes |
-| model_jitter | vin=0.3 | ≤ 5 ps | 2.123 | 3.038 | 2.315 | 1.076 | yes |
+| offset_loop_margin |  | ≥ 45 deg | 85 | 85.56 | 84.88 | 84.58 | yes |
+| bias_startup |  | ≤ 300 ns | 171 | 280.3 | 214.5 | 134.4 | yes |
+| model_jitter | vin=0.04 | ≤ 5 ps | 0.202 | 1.569 | 2.87 | 0.678 | yes |
+| model_jitter | vin=0.3 | ≤ 5 ps | 1.971 | 2.724 | 1.926 | 0.976 | yes |
 | sequencer_bench |  | ≤ 0 | 0 |  |  |  | yes |
-| sequencer_slack_slow |  | ≥ 0 ns | 0.6488 |  |  |  | yes |
-| sequencer_slack_fast |  | ≥ 0 ns | 0.1956 |  |  |  | yes |
+| sequencer_slack_slow |  | ≥ 0 ns | 1.021 |  |  |  | yes |
+| sequencer_slack_fast |  | ≥ 0 ns | 0.3001 |  |  |  | yes |
 | sequencer_route |  | ≤ 0 | 0 |  |  |  | yes |
 | wake_order |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
-| gain_cm | cm_shift=-0.1 | ≥ 28 dB | 39.03 | 38.14 | 38.92 | 39.5 | yes |
-| gain_cm | cm_shift=0.1 | ≥ 28 dB | 39.1 | 38.3 | 39.13 | 39.58 | yes |
-| bandwidth_cm | cm_shift=-0.1 | ≥ 1.6 GHz | 2.579 | 2.277 | 2.223 | 2.837 | yes |
-| bandwidth_cm | cm_shift=0.1 | ≥ 1.6 GHz | 2.579 | 2.277 | 2.223 | 2.835 | yes |
+| gain_cm | cm_shift=-0.1 | ≥ 28 dB | 39.17 | 39 | 39.31 | 39.54 | yes |
+| gain_cm | cm_shift=0.1 | ≥ 28 dB | 39.25 | 39.16 | 39.52 | 39.63 | yes |
+| bandwidth_cm | cm_shift=-0.1 | ≥ 1.6 GHz | 2.634 | 2.272 | 2.229 | 2.948 | yes |
+| bandwidth_cm | cm_shift=0.1 | ≥ 1.6 GHz | 2.634 | 2.272 | 2.23 | 2.946 | yes |
 | function_cm | cm_shift=-0.1 vin=0.04 | ≤ 0 |  | 0 |  |  | yes |
-| headroom |  | ≥ 50 mV | 300.2 | 234.4 | 60.82 | 569.1 | yes |
-| nic_cap_bias |  | ≥ 150 mV | 389.7 | 350.4 | 443.1 | 318 | yes |
-| offset_data |  | ≤ 1.5 mV |  | 9.702 (worst of 20 samples) | 9.654 (worst of 20 samples) |  | no |
+| headroom |  | ≥ 50 mV | 299.3 | 226.6 | 64.03 | 568.3 | yes |
+| nic_cap_bias |  | ≥ 150 mV | 390.1 | 354.4 | 444.7 | 318.3 | yes |
+| offset_data |  | ≤ 1.5 mV |  | 9.834 (worst of 20 samples) | 11.01 (worst of 20 samples) |  | no |
 | false_ready_fast |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
-| bias_trip_margin |  | ≥ 50 mV | 638.1 (worst of 20 samples) | 383.9 (worst of 20 samples) | 673.6 (worst of 20 samples) | 471.5 (worst of 20 samples) | yes |
-| false_ready_slow |  | ≤ 0 | 953 | 0 | 1428 | 563 | no |
-| loop_corner |  | ≤ 1 MHz | 0.6673 | 0.4529 | 0.5275 | 0.9172 | yes |
-| record_jitter |  | ≤ 30 ps |  | 22.13 (worst of 20 samples) | 24.63 (worst of 20 samples) |  | yes |
-| record_offset |  | ≤ 1.5 mV |  | 6.009 (worst of 20 samples) | 6.487 (worst of 20 samples) |  | no |
+| bias_trip_margin |  | ≥ 50 mV | 642.3 (worst of 20 samples) | 385.7 (worst of 20 samples) | 778.7 (worst of 20 samples) | 474.3 (worst of 20 samples) | yes |
+| false_ready_slow |  | ≤ 0 | 964 | 0 | 1465 | 199 | no |
+| loop_corner |  | ≤ 1 MHz | 0.6754 | 0.4959 | 0.5444 | 0.9227 | yes |
+| record_jitter |  | ≤ 30 ps | not measured |  |  |  | no |
+| record_offset |  | ≤ 1.5 mV | not measured |  |  |  | no |
+
+1.25 Gb/s range and range switching:
+
+| Row | Condition | Limit | tt | ss_cold | ss_hot | ff_cold | Met |
+|---|---|---|---|---|---|---|---|
+| low_gain | rate=0 | ≥ 28 dB | 49.6 | 47.84 | 49.5 | 50 | yes |
+| low_bandwidth | rate=0 | ≥ 0.8 GHz | 1.337 | 1.102 | 1.074 | 1.609 | yes |
+| low_bandwidth_stretch (stretch) | rate=0 | ≥ 1.1 GHz | 1.337 | 1.102 | 1.074 | 1.609 | no |
+| low_jitter | rate=0 vin=0.04 | ≤ 60 ps | 6.329 | 10.89 | 11.85 | 2.933 | yes |
+| low_jitter | rate=0 vin=0.3 | ≤ 60 ps | 12.1 | 15.78 | 18.09 | 5.799 | yes |
+| low_swing | rate=0 vin=0.04 | ≥ 600 mV | 947 | 798.3 | 905.4 | 960.5 | yes |
+| low_swing | rate=0 vin=0.3 | ≥ 600 mV | 946.2 | 797.7 | 904.3 | 960.2 | yes |
+| low_function | rate=0 vin=0.04 | ≤ 0 | 0 | 0 | 0 | 0 | yes |
+| low_function | rate=0 vin=0.3 | ≤ 0 | 0 | 0 | 0 | 0 | yes |
+| low_offset | rate=0 | ≤ 1.5 mV |  | 0.7136 (worst of 20 samples) | 0.309 (worst of 20 samples) |  | yes |
+| low_wake | rate=0 trim=0 | ≤ 1000 ns | 460.5 | 620.9 | 500.8 | 442.2 | yes |
+| low_wake | rate=0 trim=4 | ≤ 1000 ns | 460.5 | 620.9 | 520.8 | 462.2 | yes |
+| low_wake | rate=0 trim=7 | ≤ 1000 ns | 704 | 640.9 | 520.8 | 495 | yes |
+| low_power_active | rate=0 | ≤ 7 mW | 6.758 |  |  |  | yes |
+| low_power_down | rate=0 | ≤ 2 uA | 0.009568 |  |  |  | yes |
+| power_down_clocked | rate=0 | ≤ 2 uA | 0.3159 |  |  |  | yes |
+| power_down_clocked | rate=1 | ≤ 2 uA | 0.3175 |  |  |  | yes |
+| low_nic_loop_gain | rate=0 trim=0 | ≤ 1 | 0.5874 | 0.5864 | 0.591 | 0.5794 | yes |
+| low_nic_loop_gain | rate=0 trim=7 | ≤ 1 | 0.5632 | 0.5669 | 0.5706 | 0.5475 | yes |
+| low_nic_latch | rate=0 trim=0 | ≤ 0 | 0 | 0 | 0 | 0 | yes |
+| low_nic_latch | rate=0 trim=7 | ≤ 0 | 0 | 0 | 0 | 0 | yes |
+| low_loop_margin | rate=0 trim=0 | ≥ 45 deg | 95.65 | 98.37 | 94.65 | 96.02 | yes |
+| low_loop_margin | rate=0 trim=7 | ≥ 45 deg | 87.16 | 87.39 | 85.63 | 87.97 | yes |
+| low_headroom | rate=0 | ≥ 50 mV | 321.8 | 321.4 | 94.99 | 600.7 | yes |
+| low_noise_stretch (stretch) | rate=0 | ≤ 150 uV | 142.6 | 133.5 | 180.1 | 112.7 | no |
+| rate_change |  | ≤ 1000 ns | 490.5 | 490.9 | 490.8 | 490.4 | yes |
+| rate_change_order |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
+| trim_monotonic |  | ≤ 0 | 0 | 0 | 0 | 0 | yes |
+| trim_step |  | ≤ 0.06 | 0.05597 | 0.05681 | 0.05635 | 0.05627 | yes |
+| trim_span |  | ≥ 0 | 0.02178 | 0.01728 | 0.02296 | 0.02211 | yes |
+| low_loop_corner | rate=0 trim=0 | ≤ 0.5 MHz | 0.0975 | 0.0621 | 0.085 | 0.1236 | yes |
+| low_loop_corner | rate=0 trim=4 | ≤ 0.5 MHz | 0.2383 | 0.1718 | 0.2316 | 0.2796 | yes |
+| low_loop_corner | rate=0 trim=7 | ≤ 0.5 MHz | 0.3472 | 0.2697 | 0.3503 | 0.392 | yes |
 
 Run time of each bench in that run, from its run folders' file times:
 
 | Bench | Runs | Summed run time (s) | Longest run (s) |
 |---|---|---|---|
-| link | 8 | 1436 | 187 |
-| startup | 4 | 1106 | 294 |
-| offset_data | 40 | 796 | 24 |
-| wake | 4 | 548 | 150 |
-| model_record | 40 | 437 | 15 |
-| model | 8 | 363 | 48 |
-| link_cm | 1 | 161 | 161 |
-| flow | 1 | 68 | 68 |
-| power | 1 | 60 | 60 |
-| bias_trip | 80 | 60 | 1 |
-| offset | 40 | 44 | 2 |
-| model_loop | 4 | 25 | 8 |
-| nic | 4 | 16 | 5 |
-| ac_cm | 8 | 13 | 2 |
-| ac | 4 | 10 | 3 |
-| headroom | 4 | 7 | 3 |
-| noise | 4 | 5 | 2 |
-| loop | 4 | 5 | 2 |
-| sequencer | 1 | 4 | 4 |
+| wake | 16 | 7832 | 797 |
+| link | 16 | 7187 | 536 |
+| wake_change | 4 | 3639 | 1370 |
+| startup | 4 | 3087 | 1054 |
+| power | 3 | 2149 | 950 |
+| offset_data | 40 | 1465 | 44 |
+| model | 8 | 621 | 87 |
+| model_record | 40 | 575 | 19 |
+| link_cm | 1 | 457 | 457 |
+| model_loop | 16 | 183 | 16 |
+| trim | 4 | 155 | 47 |
+| offset | 80 | 136 | 3 |
+| nic | 12 | 125 | 14 |
+| bias_trip | 80 | 82 | 2 |
+| loop | 12 | 33 | 4 |
+| ac_cm | 8 | 26 | 5 |
+| ac | 8 | 25 | 4 |
+| headroom | 8 | 20 | 3 |
+| noise | 8 | 14 | 2 |
+| sequencer | 1 | 11 | 11 |
+| flow | 1 | 3 | 3 |
 <!-- end of results -->
 
 The crossings of process, supply, temperature and passives that CI leaves out are in doc/crossings.md (`make crossings`). They were run before the 1.25 Gb/s range was added and have not been run again since.

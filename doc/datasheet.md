@@ -43,51 +43,91 @@ Every row of the specification and every project row is listed below at the four
 
 <!-- results: written by doc/results.py -->
 
-The table is from the clean-clone CI run of commit e2e4b4a, which took 719 s on 8 cores with an empty HOME: la_chain SIGNOFF PASS, nic_la SIGNOFF FAIL with 31 of 35 spec items passed, all four planted faults caught, 168 tests passed. Three of its four failures fall under pending rows (offset_data, false_ready_slow, record_offset). The fourth is the pending row record_jitter, under which nothing failed, so CI exited 1, and that row was then removed.
+The tables are from the clean-clone CI run of commit f9756e5, which took 4218 s on 8 cores with an empty HOME: la_chain SIGNOFF PASS, nic_la SIGNOFF FAIL with 50 of 54 spec items passed, all three planted faults of nic_la and the layout fault of la_chain caught, 202 tests passed, so CI exited 1. Two of its four failures fall under pending rows (offset_data, false_ready_slow). The other two, record_jitter and record_offset, are errors: one of their 40 model runs (ss_hot, sample 17) stopped because ngspice's noise total was NaN at 400 points a decade, so their ss_hot columns hold 19 samples. Commit 3e3cd5a integrates at 200 points a decade; its CI run was not made here. These tables are therefore not from a run that exited 0.
+
+2.5 Gb/s range:
 
 | Row | Condition | Limit | tt | ss_cold | ss_hot | ff_cold | Least margin | Circuit |
 |---|---|---|---|---|---|---|---|---|
-| gain |  | ≥ 28 dB | 39.07 | 38.24 | 39.06 | 39.55 | 10.24 | transistors, chain extracted |
-| bandwidth |  | ≥ 1.6 GHz | 2.579 | 2.277 | 2.223 | 2.836 | 0.6227 | transistors, chain extracted |
-| bandwidth_stretch (stretch) |  | ≥ 2.2 GHz | 2.579 | 2.277 | 2.223 | 2.836 | 0.0227 | transistors, chain extracted |
-| noise_stretch (stretch) |  | ≤ 200 uV | 243 | 212.3 | 292 | 199.1 | -91.95 | transistors, chain extracted, .noise estimate |
-| jitter_40 | vin=0.04 | ≤ 30 ps | 1.099 | 2.509 | 2.543 | 1.026 | 27.46 | transistors, chain extracted |
-| jitter_300 | vin=0.3 | ≤ 30 ps | 3.443 | 5.862 | 6.25 | 1.594 | 23.75 | transistors, chain extracted |
-| swing_40 | vin=0.04 | ≥ 600 mV | 952.9 | 807.3 | 909.2 | 962.7 | 207.3 | transistors, chain extracted |
-| swing_300 | vin=0.3 | ≥ 600 mV | 951.6 | 806 | 907.6 | 961.6 | 206 | transistors, chain extracted |
+| gain |  | ≥ 28 dB | 39.22 | 39.09 | 39.45 | 39.59 | 11.09 | transistors, chain extracted |
+| bandwidth |  | ≥ 1.6 GHz | 2.634 | 2.272 | 2.229 | 2.947 | 0.6293 | transistors, chain extracted |
+| bandwidth_stretch (stretch) |  | ≥ 2.2 GHz | 2.634 | 2.272 | 2.229 | 2.947 | 0.0293 | transistors, chain extracted |
+| noise_stretch (stretch) |  | ≤ 200 uV | 237.7 | 207.7 | 286 | 195 | -86 | transistors, chain extracted, .noise estimate |
+| jitter_40 | vin=0.04 | ≤ 30 ps | 1.147 | 2.181 | 2.344 | 1.08 | 27.66 | transistors, chain extracted |
+| jitter_300 | vin=0.3 | ≤ 30 ps | 3.195 | 5.438 | 5.798 | 1.471 | 24.2 | transistors, chain extracted |
+| swing_40 | vin=0.04 | ≥ 600 mV | 946.6 | 815.9 | 909.7 | 955.1 | 215.9 | transistors, chain extracted |
+| swing_300 | vin=0.3 | ≥ 600 mV | 945 | 814.2 | 907.7 | 953.9 | 214.2 | transistors, chain extracted |
 | function_typical | vin=0.04 | ≤ 0 | 0 |  |  |  | 0 | transistors, chain extracted |
 | function_typical | vin=0.3 | ≤ 0 | 0 |  |  |  | 0 | transistors, chain extracted |
 | function | vin=0.04 | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
 | function | vin=0.3 | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
-| offset |  | ≤ 1.5 mV |  | 0.2707 | 0.2081 |  | 1.229 | transistors, chain extracted |
-| wake |  | ≤ 1000 ns | 480.3 | 660.4 | 540.4 | 482 | 339.6 | transistors, chain extracted |
-| power_active |  | ≤ 50 mW | 13.06 |  |  |  | 36.94 | transistors, chain extracted |
-| power_down |  | ≤ 2 uA | 0.01007 |  |  |  | 1.99 | transistors, chain extracted |
-| nic_loop_gain |  | ≤ 1 | 0.5878 | 0.5878 | 0.5908 | 0.5727 | 0.4092 | transistors, chain extracted |
+| offset |  | ≤ 1.5 mV |  | 0.2723 | 0.2152 |  | 1.228 | transistors, chain extracted |
+| wake |  | ≤ 1000 ns | 480.5 | 660.9 | 540.8 | 462.2 | 339.1 | transistors, chain extracted |
+| power_active |  | ≤ 50 mW | 13.09 |  |  |  | 36.91 | transistors, chain extracted |
+| power_down |  | ≤ 2 uA | 0.01117 |  |  |  | 1.989 | transistors, chain extracted |
+| nic_loop_gain |  | ≤ 1 | 0.5826 | 0.5832 | 0.5865 | 0.5674 | 0.4135 | transistors, chain extracted |
 | nic_latch |  | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
-| offset_loop_margin |  | ≥ 45 deg | 88.86 | 89.32 | 88.63 | 88.97 | 43.63 | transistors, chain extracted |
-| bias_startup |  | ≤ 300 ns | 170.5 | 278 | 213.5 | 134.2 | 21.99 | transistors, chain extracted |
-| model_jitter | vin=0.04 | ≤ 5 ps | 0.414 | 1.2 | 2.551 | 0.608 | 2.449 | model against transistors |
-| model_jitter | vin=0.3 | ≤ 5 ps | 2.123 | 3.038 | 2.315 | 1.076 | 1.962 | model against transistors |
+| offset_loop_margin |  | ≥ 45 deg | 85 | 85.56 | 84.88 | 84.58 | 39.58 | transistors, chain extracted |
+| bias_startup |  | ≤ 300 ns | 171 | 280.3 | 214.5 | 134.4 | 19.72 | transistors, chain extracted |
+| model_jitter | vin=0.04 | ≤ 5 ps | 0.202 | 1.569 | 2.87 | 0.678 | 2.13 | model against transistors |
+| model_jitter | vin=0.3 | ≤ 5 ps | 1.971 | 2.724 | 1.926 | 0.976 | 2.276 | model against transistors |
 | sequencer_bench |  | ≤ 0 | 0 |  |  |  | 0 | RTL and gate netlist, Icarus |
-| sequencer_slack_slow |  | ≥ 0 ns | 0.6488 |  |  |  | 0.6488 | routed layout, OpenROAD |
-| sequencer_slack_fast |  | ≥ 0 ns | 0.1956 |  |  |  | 0.1956 | routed layout, OpenROAD |
+| sequencer_slack_slow |  | ≥ 0 ns | 1.021 |  |  |  | 1.021 | routed layout, OpenROAD |
+| sequencer_slack_fast |  | ≥ 0 ns | 0.3001 |  |  |  | 0.3001 | routed layout, OpenROAD |
 | sequencer_route |  | ≤ 0 | 0 |  |  |  | 0 | routed layout, OpenROAD |
 | wake_order |  | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
-| gain_cm | cm_shift=-0.1 | ≥ 28 dB | 39.03 | 38.14 | 38.92 | 39.5 | 10.14 | transistors, chain extracted |
-| gain_cm | cm_shift=0.1 | ≥ 28 dB | 39.1 | 38.3 | 39.13 | 39.58 | 10.3 | transistors, chain extracted |
-| bandwidth_cm | cm_shift=-0.1 | ≥ 1.6 GHz | 2.579 | 2.277 | 2.223 | 2.837 | 0.6225 | transistors, chain extracted |
-| bandwidth_cm | cm_shift=0.1 | ≥ 1.6 GHz | 2.579 | 2.277 | 2.223 | 2.835 | 0.6231 | transistors, chain extracted |
+| gain_cm | cm_shift=-0.1 | ≥ 28 dB | 39.17 | 39 | 39.31 | 39.54 | 11 | transistors, chain extracted |
+| gain_cm | cm_shift=0.1 | ≥ 28 dB | 39.25 | 39.16 | 39.52 | 39.63 | 11.16 | transistors, chain extracted |
+| bandwidth_cm | cm_shift=-0.1 | ≥ 1.6 GHz | 2.634 | 2.272 | 2.229 | 2.948 | 0.6291 | transistors, chain extracted |
+| bandwidth_cm | cm_shift=0.1 | ≥ 1.6 GHz | 2.634 | 2.272 | 2.23 | 2.946 | 0.6296 | transistors, chain extracted |
 | function_cm | cm_shift=-0.1 vin=0.04 | ≤ 0 |  | 0 |  |  | 0 | transistors, chain extracted |
-| headroom |  | ≥ 50 mV | 300.2 | 234.4 | 60.82 | 569.1 | 10.82 | transistors, chain extracted |
-| nic_cap_bias |  | ≥ 150 mV | 389.7 | 350.4 | 443.1 | 318 | 168 | transistors, chain extracted |
-| offset_data |  | ≤ 1.5 mV |  | 9.702 | 9.654 |  | -8.202 | transistors, chain extracted |
+| headroom |  | ≥ 50 mV | 299.3 | 226.6 | 64.03 | 568.3 | 14.03 | transistors, chain extracted |
+| nic_cap_bias |  | ≥ 150 mV | 390.1 | 354.4 | 444.7 | 318.3 | 168.3 | transistors, chain extracted |
+| offset_data |  | ≤ 1.5 mV |  | 9.834 | 11.01 |  | -9.511 | transistors, chain extracted |
 | false_ready_fast |  | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
-| bias_trip_margin |  | ≥ 50 mV | 638.1 | 383.9 | 673.6 | 471.5 | 333.9 | transistors, la_bias schematic |
-| false_ready_slow |  | ≤ 0 | 953 | 0 | 1428 | 563 | -1428 | transistors, chain extracted |
-| loop_corner |  | ≤ 1 MHz | 0.6673 | 0.4529 | 0.5275 | 0.9172 | 0.0828 | model |
-| record_jitter |  | ≤ 30 ps |  | 22.13 | 24.63 |  | 5.374 | model |
-| record_offset |  | ≤ 1.5 mV |  | 6.009 | 6.487 |  | -4.987 | model |
+| bias_trip_margin |  | ≥ 50 mV | 642.3 | 385.7 | 778.7 | 474.3 | 335.7 | transistors, la_bias schematic |
+| false_ready_slow |  | ≤ 0 | 964 | 0 | 1465 | 199 | -1465 | transistors, chain extracted |
+| loop_corner |  | ≤ 1 MHz | 0.6754 | 0.4959 | 0.5444 | 0.9227 | 0.0773 | model |
+| record_jitter |  | ≤ 30 ps |  |  |  |  | not measured | model |
+| record_offset |  | ≤ 1.5 mV |  |  |  |  | not measured | model |
+
+1.25 Gb/s range and range switching:
+
+| Row | Condition | Limit | tt | ss_cold | ss_hot | ff_cold | Least margin | Circuit |
+|---|---|---|---|---|---|---|---|---|
+| low_gain | rate=0 | ≥ 28 dB | 49.6 | 47.84 | 49.5 | 50 | 19.84 | transistors, chain extracted |
+| low_bandwidth | rate=0 | ≥ 0.8 GHz | 1.337 | 1.102 | 1.074 | 1.609 | 0.2736 | transistors, chain extracted |
+| low_bandwidth_stretch (stretch) | rate=0 | ≥ 1.1 GHz | 1.337 | 1.102 | 1.074 | 1.609 | -0.0264 | transistors, chain extracted |
+| low_jitter | rate=0 vin=0.04 | ≤ 60 ps | 6.329 | 10.89 | 11.85 | 2.933 | 48.15 | transistors, chain extracted |
+| low_jitter | rate=0 vin=0.3 | ≤ 60 ps | 12.1 | 15.78 | 18.09 | 5.799 | 41.91 | transistors, chain extracted |
+| low_swing | rate=0 vin=0.04 | ≥ 600 mV | 947 | 798.3 | 905.4 | 960.5 | 198.3 | transistors, chain extracted |
+| low_swing | rate=0 vin=0.3 | ≥ 600 mV | 946.2 | 797.7 | 904.3 | 960.2 | 197.7 | transistors, chain extracted |
+| low_function | rate=0 vin=0.04 | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
+| low_function | rate=0 vin=0.3 | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
+| low_offset | rate=0 | ≤ 1.5 mV |  | 0.7136 | 0.309 |  | 0.7864 | transistors, chain extracted |
+| low_wake | rate=0 trim=0 | ≤ 1000 ns | 460.5 | 620.9 | 500.8 | 442.2 | 379.1 | transistors, chain extracted |
+| low_wake | rate=0 trim=4 | ≤ 1000 ns | 460.5 | 620.9 | 520.8 | 462.2 | 379.1 | transistors, chain extracted |
+| low_wake | rate=0 trim=7 | ≤ 1000 ns | 704 | 640.9 | 520.8 | 495 | 296 | transistors, chain extracted |
+| low_power_active | rate=0 | ≤ 7 mW | 6.758 |  |  |  | 0.2421 | transistors, chain extracted |
+| low_power_down | rate=0 | ≤ 2 uA | 0.009568 |  |  |  | 1.99 | transistors, chain extracted |
+| power_down_clocked | rate=0 | ≤ 2 uA | 0.3159 |  |  |  | 1.684 | transistors, chain extracted |
+| power_down_clocked | rate=1 | ≤ 2 uA | 0.3175 |  |  |  | 1.682 | transistors, chain extracted |
+| low_nic_loop_gain | rate=0 trim=0 | ≤ 1 | 0.5874 | 0.5864 | 0.591 | 0.5794 | 0.409 | transistors, chain extracted |
+| low_nic_loop_gain | rate=0 trim=7 | ≤ 1 | 0.5632 | 0.5669 | 0.5706 | 0.5475 | 0.4294 | transistors, chain extracted |
+| low_nic_latch | rate=0 trim=0 | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
+| low_nic_latch | rate=0 trim=7 | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
+| low_loop_margin | rate=0 trim=0 | ≥ 45 deg | 95.65 | 98.37 | 94.65 | 96.02 | 49.65 | transistors, chain extracted |
+| low_loop_margin | rate=0 trim=7 | ≥ 45 deg | 87.16 | 87.39 | 85.63 | 87.97 | 40.63 | transistors, chain extracted |
+| low_headroom | rate=0 | ≥ 50 mV | 321.8 | 321.4 | 94.99 | 600.7 | 44.99 | transistors, chain extracted |
+| low_noise_stretch (stretch) | rate=0 | ≤ 150 uV | 142.6 | 133.5 | 180.1 | 112.7 | -30.11 | transistors, chain extracted, .noise estimate |
+| rate_change |  | ≤ 1000 ns | 490.5 | 490.9 | 490.8 | 490.4 | 509.1 | transistors, chain extracted |
+| rate_change_order |  | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
+| trim_monotonic |  | ≤ 0 | 0 | 0 | 0 | 0 | 0 | transistors, chain extracted |
+| trim_step |  | ≤ 0.06 | 0.05597 | 0.05681 | 0.05635 | 0.05627 | 0.003187 | transistors, chain extracted |
+| trim_span |  | ≥ 0 | 0.02178 | 0.01728 | 0.02296 | 0.02211 | 0.01728 | transistors, chain extracted |
+| low_loop_corner | rate=0 trim=0 | ≤ 0.5 MHz | 0.0975 | 0.0621 | 0.085 | 0.1236 | 0.3764 | model |
+| low_loop_corner | rate=0 trim=4 | ≤ 0.5 MHz | 0.2383 | 0.1718 | 0.2316 | 0.2796 | 0.2204 | model |
+| low_loop_corner | rate=0 trim=7 | ≤ 0.5 MHz | 0.3472 | 0.2697 | 0.3503 | 0.392 | 0.108 | model |
 <!-- end of results -->
 
 Rows that are not met, or whose parts are not built, are listed with their reasons in `signoff/pending` and under Limitations below.
@@ -142,7 +182,14 @@ Under limiting data the loop sees only the timing of the crossings, and it nulls
 
 With rate low every stage load doubles and the tails of the input stage, the first three NIC stages and the buffer's sinks take a fraction f of their 2.5 Gb/s current from the trimmed line, vbt, set by trim. The NIC tails stay at half their 2.5 Gb/s current whatever the code, and the swing stage's constant-I·R tail halves because its servo's replica resistance doubles. The bias core, the detector and start-up are those of the 2.5 Gb/s range. The fraction f at each code, the vbt unit current over its 2.5 Gb/s value from the trim bench, is:
 
-@TRIM_TABLE@
+| Corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.283 | 0.339 | 0.395 | 0.450 | 0.506 | 0.561 | 0.617 | 0.672 |
+| ss_cold | 0.279 | 0.334 | 0.390 | 0.445 | 0.502 | 0.557 | 0.612 | 0.667 |
+| ss_hot | 0.283 | 0.339 | 0.395 | 0.451 | 0.507 | 0.563 | 0.618 | 0.673 |
+| ff_cold | 0.284 | 0.340 | 0.395 | 0.451 | 0.506 | 0.562 | 0.617 | 0.672 |
+
+(trim bench, the clean-clone CI run of f9756e5)
 
 A change of rate or trim while the macro runs lowers ready, holds the loop in fast settle and moves the range switches one clock later, and ready rises again after the normal count (rate_change row). Gain, bandwidth, power and jitter at each code are a later make target and are not in this datasheet yet.
 
@@ -154,7 +201,7 @@ The NIC chain, `la_chain`, is drawn by a Magic Tcl script with common-centroid i
 
 ## Limitations
 
-The following rows are not met in @RUN@ and are listed in `signoff/pending`:
+The following rows are not met in the clean-clone CI run of f9756e5 and are listed in `signoff/pending`:
 
 - offset_data and record_offset: under limiting data the offset loop nulls the mean of the limited output, so the residual input offset is several millivolts (up to 11.0 mV in offset_data at ss_hot). No loop gain meets the 1.5 mV row. The jitter that this residual causes in the model's long record (record_jitter) is within its 30 ps, at up to 29.6 ps (ss_hot), a margin of 0.4 ps.
 - false_ready_slow: on a 10 us supply ramp with en high, ready rises before the bias current is within 10% of its final value at tt, ss_hot and ff_cold. Hold en low until the supply is inside its range.
@@ -164,4 +211,4 @@ The following rows are not met in @RUN@ and are listed in `signoff/pending`:
 - The figures use the chain's capacitance-only extraction. Its resistance extraction is run outside CI (`make layout-drop`, see Layout).
 - The stretch rows: noise at 2.5 Gb/s is missed at three corners (286 uV at ss_hot), and the 1.25 Gb/s bandwidth of 1.1 GHz at ss_hot (1.074 GHz) and its noise of 150 uV at ss_hot (180 uV).
 - The sequencer's fast corner is timed with the kit's 1.95 V Liberty, the nearest to 1.98 V.
-- CI takes about an hour on 8 cores, over its 30-minute aim, mostly in the whole-circuit transient benches with the routed sequencer (see the design notes).
+- CI took 4218 s on 8 cores in the clean-clone run of f9756e5, over its 30-minute aim, mostly in the whole-circuit transient benches with the routed sequencer (see the design notes).
