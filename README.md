@@ -23,7 +23,7 @@ en, clk, bias_ok, rate, trim[2:0] -> la_seq -> fast, ready, rate_q, trim_q[2:0] 
 
 ## Results
 
-Every transistor figure below is simulated with the NIC chain extracted from its layout (capacitance only), the buffer, the offset loop and the bias from their schematics, and the sequencer from its routed netlist of kit cells. The operating-point benches (ac, ac_cm, offset, offset_data, noise, headroom, trim) instantiate the analog core, `la_core`, with the sequencer's outputs held by kit tie cells as the woken sequencer holds them. The transient benches (link, link_cm, wake, wake_change, power, startup) run the whole macro with the sequencer's transistors, with ready and bias_ok loaded by kit inverters and gear integration. The rows model_jitter, loop_corner, low_loop_corner, record_jitter and record_offset come from the model, sequencer_bench from Icarus and the sequencer rows of the flow from OpenROAD. Where a row has mismatch samples, its worst sample is shown. Rows that are not met are listed in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.md`, gives the same rows with their margins.
+Every transistor figure below is simulated with the NIC chain extracted from its layout (capacitance only), the buffer, the offset loop and the bias from their schematics, and the sequencer from its routed netlist of kit cells. The operating-point benches (ac, ac_cm, offset, offset_data, noise, headroom, trim) instantiate the analog core, `la_core`, with the sequencer's outputs held by kit tie cells as the woken sequencer holds them. The transient benches (link, link_cm, wake, wake_change, power, startup) run the whole macro with the sequencer's transistors, with ready and bias_ok loaded by kit inverters and gear integration; the link benches hold the input idle until after ready, so their jitter is for data that starts after wake-up (data present during the wake-up can give more at small inputs; see the datasheet's Data path section). The rows model_jitter, loop_corner, low_loop_corner, record_jitter and record_offset come from the model, sequencer_bench from Icarus and the sequencer rows of the flow from OpenROAD. Where a row has mismatch samples, its worst sample is shown. Rows that are not met are listed in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.md`, gives the same rows with their margins.
 
 <!-- results: written by doc/results.py -->
 

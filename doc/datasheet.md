@@ -142,7 +142,7 @@ The NICs lift both the gain and the bandwidth. Without them (the same core with 
 
 ![Eye at 40 mVppd](plots/eye.png)
 
-The eye above is the corner with the most jitter at 40 mVppd, two PRBS7 patterns after wake-up, from the link bench.
+The eye above is the corner with the most jitter at 40 mVppd, from the link bench. That bench holds the input idle until after ready, starts the data 1.1 us into the run and scores the second and third PRBS7 patterns after data starts, so the offset loop enters them from the state it settled to with no data; the jitter_40, jitter_300 and low_jitter rows are for that case. With data present during the wake-up, fast settle ends on the data's recent mean, so the jitter after ready depends on where in the pattern fast settle ends, and at small inputs it can be much larger than these rows give, until the normal-mode loop, whose gain falls under limiting data, removes the held error over microseconds.
 
 ![Model eye over the transistors'](plots/model_eye.png)
 
