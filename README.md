@@ -27,7 +27,7 @@ Every transistor figure below is simulated with the NIC chain extracted from its
 
 <!-- results: written by doc/results.py -->
 
-The tables are from the clean-clone CI run of commit f9756e5, which took 4218 s on 8 cores with an empty HOME: la_chain SIGNOFF PASS, nic_la SIGNOFF FAIL with 50 of 54 spec items passed, all three planted faults of nic_la and the layout fault of la_chain caught, 202 tests passed, so CI exited 1. Two of its four failures fall under pending rows (offset_data, false_ready_slow). The other two, record_jitter and record_offset, are errors: one of their 40 model runs (ss_hot, sample 17) stopped because ngspice's noise total was NaN at 400 points a decade, so their ss_hot columns hold 19 samples. Commit 3e3cd5a integrates at 200 points a decade; its CI run was not made here. These tables are therefore not from a run that exited 0.
+The tables are from the clean-clone CI run of commit 0aa53c9, which took 4991 s on 8 cores with an empty HOME: la_chain SIGNOFF PASS, nic_la SIGNOFF OPEN with 51 of 54 spec items passed and each of its three failures (offset_data, false_ready_slow, record_offset) under its pending row, all three planted faults of nic_la and the layout fault of la_chain caught, 202 tests passed, so CI exited 0.
 
 2.5 Gb/s range:
 
@@ -72,8 +72,8 @@ The tables are from the clean-clone CI run of commit f9756e5, which took 4218 s 
 | bias_trip_margin |  | ≥ 50 mV | 642.3 (worst of 20 samples) | 385.7 (worst of 20 samples) | 778.7 (worst of 20 samples) | 474.3 (worst of 20 samples) | yes |
 | false_ready_slow |  | ≤ 0 | 964 | 0 | 1465 | 199 | no |
 | loop_corner |  | ≤ 1 MHz | 0.6754 | 0.4959 | 0.5444 | 0.9227 | yes |
-| record_jitter |  | ≤ 30 ps | not measured |  |  |  | no |
-| record_offset |  | ≤ 1.5 mV | not measured |  |  |  | no |
+| record_jitter |  | ≤ 30 ps |  | 28.05 (worst of 20 samples) | 29.61 (worst of 20 samples) |  | yes |
+| record_offset |  | ≤ 1.5 mV |  | 7.319 (worst of 20 samples) | 9.238 (worst of 20 samples) |  | no |
 
 1.25 Gb/s range and range switching:
 
@@ -117,26 +117,26 @@ Run time of each bench in that run, from its run folders' file times:
 
 | Bench | Runs | Summed run time (s) | Longest run (s) |
 |---|---|---|---|
-| wake | 16 | 7832 | 797 |
-| link | 16 | 7187 | 536 |
-| wake_change | 4 | 3639 | 1370 |
-| startup | 4 | 3087 | 1054 |
-| power | 3 | 2149 | 950 |
-| offset_data | 40 | 1465 | 44 |
-| model | 8 | 621 | 87 |
-| model_record | 40 | 575 | 19 |
-| link_cm | 1 | 457 | 457 |
-| model_loop | 16 | 183 | 16 |
-| trim | 4 | 155 | 47 |
-| offset | 80 | 136 | 3 |
-| nic | 12 | 125 | 14 |
-| bias_trip | 80 | 82 | 2 |
+| link | 16 | 9293 | 697 |
+| wake | 16 | 8645 | 912 |
+| wake_change | 4 | 4159 | 1532 |
+| startup | 4 | 3832 | 1272 |
+| power | 3 | 2432 | 1060 |
+| offset_data | 40 | 1726 | 53 |
+| model | 8 | 944 | 140 |
+| model_record | 40 | 749 | 24 |
+| link_cm | 1 | 486 | 486 |
+| model_loop | 16 | 242 | 19 |
+| trim | 4 | 195 | 61 |
+| offset | 80 | 164 | 3 |
+| nic | 12 | 130 | 16 |
+| bias_trip | 80 | 96 | 2 |
+| ac | 8 | 37 | 6 |
 | loop | 12 | 33 | 4 |
-| ac_cm | 8 | 26 | 5 |
-| ac | 8 | 25 | 4 |
-| headroom | 8 | 20 | 3 |
-| noise | 8 | 14 | 2 |
-| sequencer | 1 | 11 | 11 |
+| ac_cm | 8 | 32 | 5 |
+| noise | 8 | 22 | 4 |
+| headroom | 8 | 21 | 3 |
+| sequencer | 1 | 15 | 15 |
 | flow | 1 | 3 | 3 |
 <!-- end of results -->
 

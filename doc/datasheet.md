@@ -43,7 +43,7 @@ Every row of the specification and every project row is listed below at the four
 
 <!-- results: written by doc/results.py -->
 
-The tables are from the clean-clone CI run of commit f9756e5, which took 4218 s on 8 cores with an empty HOME: la_chain SIGNOFF PASS, nic_la SIGNOFF FAIL with 50 of 54 spec items passed, all three planted faults of nic_la and the layout fault of la_chain caught, 202 tests passed, so CI exited 1. Two of its four failures fall under pending rows (offset_data, false_ready_slow). The other two, record_jitter and record_offset, are errors: one of their 40 model runs (ss_hot, sample 17) stopped because ngspice's noise total was NaN at 400 points a decade, so their ss_hot columns hold 19 samples. Commit 3e3cd5a integrates at 200 points a decade; its CI run was not made here. These tables are therefore not from a run that exited 0.
+The tables are from the clean-clone CI run of commit 0aa53c9, which took 4991 s on 8 cores with an empty HOME: la_chain SIGNOFF PASS, nic_la SIGNOFF OPEN with 51 of 54 spec items passed and each of its three failures (offset_data, false_ready_slow, record_offset) under its pending row, all three planted faults of nic_la and the layout fault of la_chain caught, 202 tests passed, so CI exited 0.
 
 2.5 Gb/s range:
 
@@ -88,8 +88,8 @@ The tables are from the clean-clone CI run of commit f9756e5, which took 4218 s 
 | bias_trip_margin |  | ≥ 50 mV | 642.3 | 385.7 | 778.7 | 474.3 | 335.7 | transistors, la_bias schematic |
 | false_ready_slow |  | ≤ 0 | 964 | 0 | 1465 | 199 | -1465 | transistors, chain extracted |
 | loop_corner |  | ≤ 1 MHz | 0.6754 | 0.4959 | 0.5444 | 0.9227 | 0.0773 | model |
-| record_jitter |  | ≤ 30 ps |  |  |  |  | not measured | model |
-| record_offset |  | ≤ 1.5 mV |  |  |  |  | not measured | model |
+| record_jitter |  | ≤ 30 ps |  | 28.05 | 29.61 |  | 0.39 | model |
+| record_offset |  | ≤ 1.5 mV |  | 7.319 | 9.238 |  | -7.738 | model |
 
 1.25 Gb/s range and range switching:
 
@@ -201,7 +201,7 @@ The NIC chain, `la_chain`, is drawn by a Magic Tcl script with common-centroid i
 
 ## Limitations
 
-The following rows are not met in the clean-clone CI run of f9756e5 and are listed in `signoff/pending`:
+The following rows are not met in the clean-clone CI run of 0aa53c9 and are listed in `signoff/pending`:
 
 - offset_data and record_offset: under limiting data the offset loop nulls the mean of the limited output, so the residual input offset is several millivolts (up to 11.0 mV in offset_data at ss_hot). No loop gain meets the 1.5 mV row. The jitter that this residual causes in the model's long record (record_jitter) is within its 30 ps, at up to 29.6 ps (ss_hot), a margin of 0.4 ps.
 - false_ready_slow: on a 10 us supply ramp with en high, ready rises before the bias current is within 10% of its final value at tt, ss_hot and ff_cold. Hold en low until the supply is inside its range.
@@ -211,4 +211,4 @@ The following rows are not met in the clean-clone CI run of f9756e5 and are list
 - The figures use the chain's capacitance-only extraction. Its resistance extraction is run outside CI (`make layout-drop`, see Layout).
 - The stretch rows: noise at 2.5 Gb/s is missed at three corners (286 uV at ss_hot), and the 1.25 Gb/s bandwidth of 1.1 GHz at ss_hot (1.074 GHz) and its noise of 150 uV at ss_hot (180 uV).
 - The sequencer's fast corner is timed with the kit's 1.95 V Liberty, the nearest to 1.98 V.
-- CI took 4218 s on 8 cores in the clean-clone run of f9756e5, over its 30-minute aim, mostly in the whole-circuit transient benches with the routed sequencer (see the design notes).
+- CI took 4991 s on 8 cores in the clean-clone run of 0aa53c9, over its 30-minute aim, mostly in the whole-circuit transient benches with the routed sequencer (see the design notes).
